@@ -1,0 +1,40 @@
+"""Reading the sampled ramps that the converter benches write with wrdata."""
+
+import math
+import os
+from pathlib import Path
+
+
+class BadSamples(Exception):
+    pass
+
+
+def read(path, count):
+    """[(input in volts, code)] from a wrdata file of two vectors: index, input, index, code on each line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadSamples(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            words = [float(word) for word in line.split()]
+        except ValueError:
+            raise BadSamples(f"{path}:{number}: not a row of numbers") from None
+        if len(words) != 4 or not all(map(math.isfinite, words)):
+            raise BadSamples(f"{path}:{number}: wants four finite numbers, has {len(words)}")
+        rows.append((words[1], words[3]))
+    if len(rows) != count:
+        raise BadSamples(f"{path}: {len(rows)} samples, wants {count}")
+    for volts, code in rows:
+        if abs(code - round(code)) > 0.01:
+            raise BadSamples(f"{path}: code {code} is not a whole number")
+    return [(volts, round(code)) for volts, code in rows]
+
+
+def run_file(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BadSamples("SIGNOFF_DIR is not set")
+    return Path(folder) / name

@@ -1,0 +1,63 @@
+# Kremono
+
+Kremono is an 8-bit, 20 MS/s pipelined ADC IP for the receive channel of a wearable ultrasound patch, on IHP
+SG13G2 lv MOS at 1.2 V. Seven flip-around 1.5-bit stages follow each other with no front sample-and-hold. Stage 1
+samples the input through a single-capacitor bootstrapped switch. Stage 7 is a full 1.5-bit MDAC, and one extra
+comparator on its residue gives the redundant last bit, so the back end can't reverse a code while every
+comparator offset stays under Vr/4. In stages 1 to 7 the sampling capacitor is drawn slightly smaller than the
+feedback capacitor, so the DAC step stays below Vr and the front end can't reverse a code either. Synthesisable
+logic aligns the stage decisions in time and adds them with redundant-sign correction.
+
+```
+ VINP/VINN ─► bootstrap ─► stage 1 ─► stage 2 ─► ... ─► stage 7 ─► extra comparator
+                           │ 2 comp    │ 2 comp            │ 2 comp      │
+                           ▼           ▼                   ▼             ▼
+                        B1H B1L     B2H B2L             B7H B7L         B8 ─► kremono_correct ─► CODE[7:0]
+ CLK ─► clkgen (PH1, PH2, PH1E, PH2E, LAT1, LAT2)   IBIAS ─► bias   VRP/VRN ─► refgen, decap_vr
+```
+
+This is the first cut: every block is transistors on the kit's models, the whole converter converts a ramp at
+every corner in ngspice, and every transistor row of the specification has its bench. Nothing is drawn yet, and
+the real-number model, the logic's own bench and its flow are still to come (see `signoff/pending`).
+
+## Results
+
+RESULTS_TABLE
+
+## Interface
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| VINP, VINN | in | differential input, 0.8 Vpp full scale around 0.6 V |
+| VRP, VRN | in | references, 0.8 V and 0.4 V (Vr = 0.4 V) |
+| IBIAS | in | 20 µA bias current, sunk by the macro |
+| CLK | in | 20 MHz clock, 0 to VDD |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| B1H .. B7L, B8 | out | raw decisions of the analog macro `kremono` |
+| code[7:0], valid | out | corrected code of `kremono_correct`, five periods after the sample |
+
+CODE is the sum over the stages of D(i)·2^(7−i), with D(i) = B(i)H + B(i)L, plus B8.
+
+## Files
+
+| Path | Contents |
+| --- | --- |
+| `cells/` | the leaf cells as hand-written SPICE subcircuits, with the reason for each size beside the device |
+| `xschem/` | their xschem schematics and symbols, drawn from `cells/` by `tools/spice2sch.py` (generated, do not edit) |
+| `spice/` | the levels above the leaves: `stage1`, `stage`, `kremono` |
+| `rtl/kremono_correct.sv` | delay alignment and redundant-sign correction, run inside the benches through `d_cosim` and Icarus |
+| `benches/` | one ngspice deck per bench; `ramp64.inc` and `backend64.inc` are written by `tools/ramp_pwl.py` |
+| `scripts/` | measurements on the benches' samples (best-fit line of the ramp, back-end codes) |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `doc/` | the design review, the design failures met on the way |
+
+## Use
+
+The project needs the `signoff` command, which judges every row of the specification. Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. It also needs
+ngspice with `d_cosim`, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+    make ramp      # the whole converter at typical, printing its codes and figures
+    make check     # build from source, unit tests, signoff run on each configuration, then the open items
+
+`make check` is the test command that CI runs (`.ci/run`). TIMING_NOTE
