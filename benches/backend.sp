@@ -3,14 +3,15 @@
 .include backend64.inc
 .param vdd=1.2 vr=0.4 vcm=0.6
 
-* supplies and references through their source impedances
-vsup sup 0 {vdd}
+* Supplies and references through their source impedances. Every source rises from 0 V in the first 10 ns,
+* so the operating point is all zeros and needs no solving; ten periods at mid-scale then let the bias settle.
+vsup sup 0 pwl(0 0 10n {vdd})
 rsup sup vdd 1
-vrefp refp 0 {vcm+vr/2}
+vrefp refp 0 pwl(0 0 10n {vcm+vr/2})
 rrefp refp vrp 20
-vrefn refn 0 {vcm-vr/2}
+vrefn refn 0 pwl(0 0 10n {vcm-vr/2})
 rrefn refn vrn 20
-ibias 0 ibsrc 20u
+ibias 0 ibsrc pwl(0 0 10n 20u)
 rbias ibsrc ibias 10k
 
 * Phases from the bench, timed as clkgen makes them: 1 ns of non-overlap, early phases 0.45 ns ahead,
@@ -51,14 +52,14 @@ xcomp8 o7p o7n vcm vcm lat2 b8 b8n vdd 0 comparator
 xdummy o7p o7n dop don vrp vrn vcmi vcm 0 vdd 0 vdd vdd 0 ph2 ph2b ph2e ph2eb ph1 ph1b vbn vbp vbcn vbcp vdd 0 mdac
 xdummyc o7p o7n vtp vtn lat2 dcp dcn vdd 0 comparator
 
-* The common-mode loops start settled, as in adc_ramp: a servo on each CMFB gate for the first 20 ns only.
-bcmfb7 0 xs7.xmdac.xota.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcm)-v(xs7.xmdac.xota.cmc))
-bcmfbd 0 xdummy.xota.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(dop)+v(don))/2-v(vcm)-v(xdummy.xota.cmc))
+* The common-mode loops start settled, as in adc_ramp: a servo on each CMFB gate for the first 150 ns only.
+bcmfb7 0 xs7.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcm)-v(xs7.xmdac.xota.cmc))
+bcmfbd 0 xdummy.xota.cmc I=(time<150n ? 1m : 0)*(v(vbn)+(v(dop)+v(don))/2-v(vcm)-v(xdummy.xota.cmc))
 
 * correction logic, clocked by the bench clock; the bits of stages 1 to 6 are held at 0
 vclock clksrc 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
 rclock clksrc clk 50
-vreset rstsrc 0 pwl(0 0 40n 0 41n {vdd})
+vreset rstsrc 0 pwl(0 0 490n 0 491n {vdd})
 vzero zero 0 0
 abits [clk rstsrc zero zero zero zero zero zero zero zero zero zero zero zero b7h b7l b8] [dclk drst d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tologic
 .model tologic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
@@ -74,7 +75,7 @@ acode [c1 c0] [a1 a0] fromlogic
 .control
 set num_threads=1
 save inp inn a1 a0
-tran 0.1n 3380n 0 1n
+tran 0.1n 3780n 0 1n
 
 * ramp sample n is taken as PH1 ends in period n; its code leaves the logic after rising edge n+2
 let code = a1*2 + a0
@@ -83,8 +84,8 @@ let vsampled = vector(64)
 let codes = vector(64)
 let k = 0
 while k < 64
-  let tsample = (k + 2) * 50n + 24n
-  let tcode = (k + 4) * 50n + 25n
+  let tsample = (k + 10) * 50n + 24n
+  let tcode = (k + 12) * 50n + 25n
   meas tran vs find vin at=$&tsample
   meas tran cs find code at=$&tcode
   let vsampled[k] = vs

@@ -10,7 +10,8 @@ import sys
 PERIOD = 50e-9
 EDGE = 1e-9
 LSB = 0.8 / 256
-WARMUP = 2          # samples at mid-scale before the ramp
+WARMUP = 10         # samples at mid-scale before the ramp, while the supply, bias and references settle
+RISE = 10e-9        # the bench ramps every source up from 0 V, so the operating point is all zeros
 SETTLE = 3e-9       # a step starts this long after the previous sampling instant
 
 
@@ -31,7 +32,7 @@ def backend_levels():
 def pwl(name, node, sign, levels):
     """One half of the differential input, vcm + sign * level / 2, stepping half a period before each sample."""
     values = [0.0] * WARMUP + levels
-    points = [(0.0, values[0])]
+    points = [(RISE, values[0])]
     for index in range(1, len(values)):
         start = (index - 0.5) * PERIOD + SETTLE
         points += [(start, values[index - 1]), (start + EDGE, values[index])]
@@ -39,7 +40,7 @@ def pwl(name, node, sign, levels):
     for time, value in points:
         half = sign * value / 2
         words.append(f"{time * 1e9:.3f}n {{vcm{'-' if half < 0 else '+'}{abs(half):.7f}}}")
-    return f"{name} {node} 0 pwl({' '.join(words)})"
+    return f"{name} {node} 0 pwl(0 0 {' '.join(words)})"
 
 
 def main(argv):
