@@ -39,3 +39,12 @@ Comparator threshold moved with the common mode
 -----------------------------------------------
 With one tail shared by the signal and reference pairs, a 10 mV common-mode difference between them moved the
 threshold by 8.3 mV. Each pair now has its own tail, which leaves 2.6 mV.
+
+First ramp sample wrong at ss_cold
+----------------------------------
+With every source rising from 0 V and six periods at mid-scale before the ramp, ``adc_ramp`` at ss_cold gave
+code 5 for the first sample, which should be 2, and every other code right (fit error 2.8 LSB). The first sample
+is also the largest step, from mid-scale to 3 LSB above the bottom of the range, taken while VCMI (2.4 pF on
+15 kΩ) and the OTA bias were still within 1 % rather than 0.1 % of their final values: ``startup`` puts them within
+1 % about 0.25 µs after the supply. Ten periods at mid-scale (500 ns) fixed it: the same run then gave every one
+of the 64 codes exactly, at tt, ss_cold and ss_hot.

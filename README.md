@@ -61,3 +61,13 @@ ngspice with `d_cosim`, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PD
     make check     # build from source, unit tests, signoff run on each configuration, then the open items
 
 `make check` is the test command that CI runs (`.ci/run`). TIMING_NOTE
+
+## Simulation notes
+
+The converter benches start every source from 0 V in the first 10 ns, so the operating point is all zeros, and
+give the supply, bias and references ten periods at mid-scale before the ramp. For the first 150 ns a 1 mS servo
+holds each OTA's CMFB gate at its settled level, and then carries no current, so the switched-capacitor loops run
+on their own for the whole ramp. `startup` has no servo and shows those loops settling from a supply ramp.
+The long decks (`adc_ramp`, `backend`, `startup`) run with looser tolerances and trapezoidal integration, which
+cut their time by about a third; the block benches keep `reltol=1e-4`. `backend` takes its phases from the bench,
+timed as `clkgen` makes them, while `adc_ramp` runs `clkgen` itself. `doc/design_failures.rst` says why.
