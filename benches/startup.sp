@@ -27,8 +27,9 @@ xs7 inp inn o7p o7n b7h b7l vrp vrn vcmi vcm vtp vtn ph1 ph1b ph1e ph1eb ph2 ph2
 xdummy o7p o7n dop don vrp vrn vcmi vcm 0 vdd 0 vdd vdd 0 ph2 ph2b ph2e ph2eb ph1 ph1b vbn vbp vbcn vbcp vdd 0 mdac
 xcomp8 o7p o7n vcm vcm lat2 b8 b8n vdd 0 comparator
 
-* a looser tolerance than the block benches: 1 % settling needs no more, and the run is long
-.option reltol=2e-3 method=trap itl4=30 abstol=1e-10 vntol=1e-5
+* A looser tolerance than the block benches, since 1 % settling needs no more. It keeps gear integration: with
+* trapezoidal integration the supply ramp stopped on 'timestep too small' at ss_cold.
+.option reltol=1e-3
 
 .control
 set num_threads=1

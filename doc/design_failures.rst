@@ -48,3 +48,10 @@ is also the largest step, from mid-scale to 3 LSB above the bottom of the range,
 15 kΩ) and the OTA bias were still within 1 % rather than 0.1 % of their final values: ``startup`` puts them within
 1 % about 0.25 µs after the supply. Ten periods at mid-scale (500 ns) fixed it: the same run then gave every one
 of the 64 codes exactly, at tt, ss_cold and ss_hot.
+
+Start-up stopped at ss_cold with trapezoidal integration
+--------------------------------------------------------
+The first CI run gave ``startup`` no value at ss_cold: ngspice stopped on "Timestep too small" at 433 ns, on the
+supply node, while VDD was still ramping. That deck had taken the converter decks' options (trapezoidal
+integration, ``reltol=2e-3``). It now runs with gear integration and ``reltol=1e-3``, and at the four corners
+(``signoff sim``) it settles within 0.25 to 0.30 µs of VDD reaching 90 %.

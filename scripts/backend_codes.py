@@ -2,7 +2,7 @@
 
 import sys
 
-from samples import BadSamples, read, run_file
+from samples import BadSamples, report
 
 VR = 0.4
 SAMPLES = 64
@@ -27,15 +27,7 @@ def figures(rows):
 
 
 def main():
-    try:
-        rows = read(run_file("backend_samples.txt"), SAMPLES)
-        found = figures(rows)
-    except BadSamples as error:
-        print(f"backend_codes: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("backend_codes", "backend_samples.txt", SAMPLES, figures)
 
 
 if __name__ == "__main__":

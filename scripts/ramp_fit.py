@@ -2,7 +2,7 @@
 
 import sys
 
-from samples import BadSamples, read, run_file
+from samples import BadSamples, report
 
 LSB = 0.8 / 256
 SAMPLES = 64
@@ -28,16 +28,8 @@ def figures(rows):
 
 
 def main():
-    try:
-        rows = read(run_file("ramp_samples.txt"), SAMPLES)
-        found = figures(rows)
-    except BadSamples as error:
-        print(f"ramp_fit: {error}", file=sys.stderr)
-        return 1
-    print("ramp codes: " + " ".join(str(code) for _, code in rows))
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("ramp_fit", "ramp_samples.txt", SAMPLES, figures,
+                  heading=lambda rows: "ramp codes: " + " ".join(str(code) for _, code in rows))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 
@@ -38,3 +39,18 @@ def run_file(name):
     if not folder:
         raise BadSamples("SIGNOFF_DIR is not set")
     return Path(folder) / name
+
+
+def report(tool, name, count, figures, heading=None):
+    """Print a post script's figures as 'name = number' from the run's sample file; 1 if it can't."""
+    try:
+        rows = read(run_file(name), count)
+        found = figures(rows)
+    except BadSamples as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    if heading:
+        print(heading(rows))
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

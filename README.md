@@ -22,7 +22,33 @@ the real-number model, the logic's own bench and its flow are still to come (see
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), from the sign-off run of `make check` in CI,
+on 8 cores. Each is the worst over the corners and seeds that its row names: tt, ss_cold and ss_hot at 1.08 V,
+and ff_cold at 1.32 V.
+
+| Row | Bench | Limit | Worst | Where |
+| --- | --- | --- | --- | --- |
+| Function at typical: worst distance of the 64-sample ramp from its best-fit line | `adc_ramp` | 1 LSB | 0.005 LSB | tt |
+| Function at every corner | `adc_ramp` | 1 LSB | 0.007 LSB | ss_cold |
+| Ramp slope against 1 LSB per 3.125 mV (project row) | `adc_ramp` | 2 % | 0.0003 % | ss_cold |
+| Power from VDD and Vr at 20 MS/s | `adc_ramp` | 10 mW | 3.43 mW | tt |
+| Back-end code reversals, 20 seeds | `backend` | 0 | 0 | ss_cold, ss_hot |
+| Back-end codes 0 to 3 all present, 20 seeds (project row) | `backend` | 0 missing | 0 | ss_cold, ss_hot |
+| Back-end transition error, 20 seeds (project row) | `backend` | 50 mV | 22.1 mV | ss_hot, sample 7 |
+| Comparator offset sigma, 30 seeds | `comp_offset` | 12 mV | 6.23 mV | ss_hot |
+| Stage 7 settling error 20 ns into amplification | `mdac7_settle` | 0.2 % | 0.010 % | ss_hot |
+| Stage 7 loop phase margin | `loops` | 60° | 86.8° | ss_hot |
+| Least phase margin of every loop | `loops` | 60° | 84.7° | ff_cold |
+| Greatest residue gain of stages 1 to 6 | `stage_gain` | 2 | 1.9932 | ss_cold |
+| Greatest residue gain, 20 seeds | `stage_gain` | 2 | 1.9942 | ss_cold, sample 15 |
+| Greatest DAC step c·f (project row) | `stage_gain` | 0.999 | 0.9957 | ff_cold |
+| Greatest DAC step c·f, 20 seeds (project row) | `stage_gain` | 0.999 | 0.9966 | ss_cold, sample 15 |
+| Start-up, from VDD at 90 % to bias and CMFB within 1 % | `startup` | 2 µs | 0.30 µs | ss_hot (`signoff sim` at the four corners, after the deck went back to gear integration) |
+
+At every corner the converter returns exactly the code at the centre of each of the 64 ramp steps (2, 6, 10 to
+254). The model rows, the logic's bench and flow rows and the layouts are not built yet, and the budgets of the
+plan that the first cut misses (OTA gain, comparator kickback and decision time) are listed with their figures in
+`signoff/pending`, which CI prints.
 
 ## Interface
 
@@ -60,7 +86,9 @@ ngspice with `d_cosim`, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PD
     make ramp      # the whole converter at typical, printing its codes and figures
     make check     # build from source, unit tests, signoff run on each configuration, then the open items
 
-`make check` is the test command that CI runs (`.ci/run`). TIMING_NOTE
+`make check` is the test command that CI runs (`.ci/run`). On 8 cores the whole of `.ci/run` took 34.5
+minutes, and the whole-converter deck 28 to 33 minutes a corner, with ff_cold the longest; the four corners run
+side by side. `make ramp` takes about 30 minutes on one core.
 
 ## Simulation notes
 
