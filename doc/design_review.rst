@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were drawn, by reading it against the specification and working
+The plan was reviewed twice, by reading it against the specification and working
 concrete cases through it by hand. The first review found seven faults, the second three more. Each entry below
 gives the failing case, how bad it is, what was changed, and the test or run that now covers it, with what that
 run showed. Figures come from the schematic unless an entry says otherwise, and each names its run.
