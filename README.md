@@ -74,6 +74,7 @@ CODE is the sum over the stages of D(i)·2^(7−i), with D(i) = B(i)H + B(i)L, p
 | `rtl/kremono_correct.sv` | delay alignment and redundant-sign correction, run inside the benches through `d_cosim` and Icarus |
 | `benches/` | one ngspice deck per bench; `ramp64.inc` and `backend64.inc` are written by `tools/ramp_pwl.py` |
 | `scripts/` | measurements on the benches' samples (best-fit line of the ramp, back-end codes) |
+| `tests/` | unit tests of the scripts, the SFDR measure and the correction logic; `tests/cases/` holds their inputs, written by `tests/make_cases.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | the design review, the design failures met on the way |
 
