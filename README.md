@@ -87,9 +87,9 @@ ngspice with `d_cosim`, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PD
     make ramp      # the whole converter at typical, printing its codes and figures
     make check     # build from source, unit tests, signoff run on each configuration, then the open items
 
-`make check` is the test command that CI runs (`.ci/run`). On 8 cores the whole of `.ci/run` took 34.5
-minutes, and the whole-converter deck 28 to 33 minutes a corner, with ff_cold the longest; the four corners run
-side by side. `make ramp` takes about 30 minutes on one core.
+`make check` is the test command that CI runs (`.ci/run`). On 8 cores the whole of `.ci/run` took 42
+minutes in its last clean-clone run (SIGNOFF OPEN), and the whole-converter deck 28 to 33 minutes a corner in
+an earlier run, with ff_cold the longest; the four corners run side by side. `make ramp` takes about 30 minutes.
 
 ## Simulation notes
 
