@@ -47,7 +47,7 @@ run showed. Figures come from the schematic unless an entry says otherwise, and 
      - breaks CI
      - One characterisation deck a sample for the model, and ``minutes = 60`` on ``adc_ramp`` with the
        common-mode loops started settled.
-     - In the CI run the whole-converter deck took 28 to 33 minutes a corner (ff_cold the longest), over the plan's 25-minute budget but inside ``minutes = 60``, and the whole of ``.ci/run`` took 34.5 and, in its last clean-clone run, 42 minutes on 8 cores. The model, and with it the 200-seed rows, is not built yet.
+     - In the CI run the whole-converter deck took 28 to 33 minutes a corner (ff_cold the longest), over the plan's 25-minute budget but inside ``minutes = 60``, and the whole of ``.ci/run`` took 34.5 minutes on 8 cores in a first run (which failed on ``startup`` at ss_cold) and 42 minutes in the last clean-clone run, which passed. The model, and with it the 200-seed rows, is not built yet.
    * - 5
      - Minimum-length transmission gates passing 0.55 to 0.6 V at ss_cold and 1.08 V are nearly off, which puts
        a pole near stage 7's crossover.
