@@ -1,32 +1,52 @@
 # Kremono build, benches and checks
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ota bootstrap mdac1 mdac comparator dac_logic clkgen bias refgen decap_vdd decap_vr
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS := bootstrap ota cmfb booster_n booster_p mdac_sc mdac1_sc comparator dac_logic clkgen bias refgen decap_vdd decap_vr
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all drawn schematics rtl test ramp check clean pending
+.PHONY: all venv schematics layouts extracted rtl test ramp check clean pending crossings threshold pictures
 
-all: schematics rtl
+all: venv schematics layouts extracted rtl
 
-# schematics: drawn from the cell sources, then netlisted by xschem and compared with the source
-xschem/%.sch xschem/%.sym: cells/%.spice tools/spice2sch.py
-	$(PYTHON) tools/spice2sch.py draw $< xschem
+# Python packages live in a virtual environment, since the distribution's python refuses system-wide installs
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
 
-xschem/mdac.sch xschem/mdac1.sch: xschem/ota.sym
+venv: $(VENV)/bin/python
 
-build/schematic/%.spice: xschem/%.sch
+# netlists of the leaf schematics, written by xschem
+build/schematic/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/schematic $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/schematic -N $*.spice $*.sch > $(CURDIR)/build/schematic/$*.log 2>&1
-	$(PYTHON) tools/spice2sch.py check cells/$*.spice $@
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
 schematics: $(CELLS:%=build/schematic/%.spice)
 
-# draw every schematic afresh (ota first, since the mdacs place its symbol)
-drawn:
-	for cell in $(CELLS); do $(PYTHON) tools/spice2sch.py draw cells/$$cell.spice xschem || exit 1; done
+# layouts, drawn by their Magic scripts
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for $*" >&2; exit 1; }
+
+layouts: $(LAYOUTS:%=build/layout/%.gds)
+
+# What the benches simulate of each drawn leaf: signoff's extraction, whose nets carry the schematic's names,
+# with the parallel fingers of each transistor merged into one device.
+DRAWN := comparator mdac_sc ota cmfb booster_n booster_p
+
+build/pex/%.spice: build/layout/%.gds build/schematic/%.spice tools/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/records/kremono_layouts.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+
+extracted: $(DRAWN:%=build/pex/%.spice)
 
 # correction logic for ngspice's d_cosim
 build/rtl/kremono_correct.vvp: rtl/kremono_correct.sv
@@ -41,13 +61,43 @@ benches/ramp64.inc: tools/ramp_pwl.py
 benches/backend64.inc: tools/ramp_pwl.py
 	$(PYTHON) tools/ramp_pwl.py backend > $@
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # the whole converter at typical: codes and figures
 ramp: all
 	signoff sim signoff/kremono.toml adc_ramp --corner tt
 	@cat build/signoff/kremono.sim.adc_ramp/spec/adc_ramp/tt/post.log 2>/dev/null || true
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges, and the stage-1
+# threshold run with a full-scale 9 MHz input; their logs are kept in build/records
+RECORDS := signoff/records/kremono_records.toml
+CROSSING_BENCHES := bootstrap loops mdac7_settle stage_gain switch_ron comp_offset comp_speed clk_timing startup backend
+CROSSING_CORNERS := ss_cold ff_hot_lv ss_cold_bcs ff_cold_wcs
+
+crossings: all
+	@mkdir -p build/records
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 > build/records/$$bench.$$corner.log 2>&1; \
+	    grep "^$$bench $$corner:" build/records/$$bench.$$corner.log || echo "$$bench $$corner: no figures, see build/records"; \
+	done; done
+
+threshold: all
+	@mkdir -p build/records
+	for corner in ss_cold ff_cold; do \
+	    signoff sim $(RECORDS) stage1_threshold --corner $$corner --samples 0 > build/records/stage1_threshold.$$corner.log 2>&1; \
+	    grep "^stage1_threshold $$corner:" build/records/stage1_threshold.$$corner.log || echo "stage1_threshold $$corner: no figures"; \
+	done
+
+# pictures for the docs, from the committed sources (needs Debian's librsvg2-bin)
+
+pictures: schematics layouts
+	tools/schematic_png.sh comparator doc/comparator_schematic.png 1800 1200
+	tools/schematic_png.sh ota doc/ota_schematic.png 2000 1000
+	for cell in $(DRAWN); do \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -rd out=doc/layout_$$cell.png -rd width=700 -rd height=700 \
+	        -r tools/layout_png.py || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

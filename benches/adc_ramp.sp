@@ -24,14 +24,13 @@ xadc vinp vinn vrp vrn ibias clk vdd 0 b1h b1l b2h b2l b3h b3l b4h b4l b5h b5l b
 
 * The common-mode loops start settled: each CMFB gate is servoed to its settled level for the first 150 ns,
 * after which the servo carries no current and the switched-capacitor loops hold on their own.
-bcmfb1 0 xadc.xs1.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o1p)+v(xadc.o1n))/2-v(xadc.vcm)-v(xadc.xs1.xmdac.xota.cmc))
-bcmfb2 0 xadc.xs2.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o2p)+v(xadc.o2n))/2-v(xadc.vcm)-v(xadc.xs2.xmdac.xota.cmc))
-bcmfb3 0 xadc.xs3.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o3p)+v(xadc.o3n))/2-v(xadc.vcm)-v(xadc.xs3.xmdac.xota.cmc))
-bcmfb4 0 xadc.xs4.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o4p)+v(xadc.o4n))/2-v(xadc.vcm)-v(xadc.xs4.xmdac.xota.cmc))
-bcmfb5 0 xadc.xs5.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o5p)+v(xadc.o5n))/2-v(xadc.vcm)-v(xadc.xs5.xmdac.xota.cmc))
-bcmfb6 0 xadc.xs6.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o6p)+v(xadc.o6n))/2-v(xadc.vcm)-v(xadc.xs6.xmdac.xota.cmc))
-bcmfb7 0 xadc.xs7.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o7p)+v(xadc.o7n))/2-v(xadc.vcm)-v(xadc.xs7.xmdac.xota.cmc))
-bcmfbd 0 xadc.xdummy.xota.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.dop)+v(xadc.don))/2-v(xadc.vcm)-v(xadc.xdummy.xota.cmc))
+bcmfb1 0 xadc.xs1.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o1p)+v(xadc.o1n))/2-v(xadc.vcm)-v(xadc.xs1.xmdac.xamp.cmc))
+bcmfb2 0 xadc.xs2.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o2p)+v(xadc.o2n))/2-v(xadc.vcm)-v(xadc.xs2.xmdac.xamp.cmc))
+bcmfb3 0 xadc.xs3.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o3p)+v(xadc.o3n))/2-v(xadc.vcm)-v(xadc.xs3.xmdac.xamp.cmc))
+bcmfb4 0 xadc.xs4.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o4p)+v(xadc.o4n))/2-v(xadc.vcm)-v(xadc.xs4.xmdac.xamp.cmc))
+bcmfb5 0 xadc.xs5.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o5p)+v(xadc.o5n))/2-v(xadc.vcm)-v(xadc.xs5.xmdac.xamp.cmc))
+bcmfb6 0 xadc.xs6.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o6p)+v(xadc.o6n))/2-v(xadc.vcm)-v(xadc.xs6.xmdac.xamp.cmc))
+bcmfb7 0 xadc.xs7.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o7p)+v(xadc.o7n))/2-v(xadc.vcm)-v(xadc.xs7.xmdac.xamp.cmc))
 
 * correction logic in Icarus, reset for the first ten periods
 vreset rstsrc 0 pwl(0 0 490n 0 491n {vdd})

@@ -1,4 +1,6 @@
 * backend: stage 7, its extra comparator and the correction logic over a 64-step ramp
+.include ../spice/amplifier.spice
+.include ../spice/mdac.spice
 .include ../spice/stage.spice
 .include backend64.inc
 .param vdd=1.2 vr=0.4 vcm=0.6
@@ -15,7 +17,8 @@ ibias 0 ibsrc pwl(0 0 10n 20u)
 rbias ibsrc ibias 10k
 
 * Phases from the bench, timed as clkgen makes them: 1 ns of non-overlap, early phases 0.45 ns ahead,
-* comparator clocks 0.15 ns after the early phase falls. The whole converter runs with clkgen itself.
+* comparator clocks 0.15 ns after the early phase falls and 0.15 ns after it rises again. The whole converter
+* runs with clkgen itself.
 vph1 ph1s 0 pulse(0 {vdd} 1.8n 0.3n 0.3n 23.5n 50n)
 vph1b ph1bs 0 pulse({vdd} 0 1.8n 0.3n 0.3n 23.5n 50n)
 vph1e ph1es 0 pulse(0 {vdd} 1.8n 0.3n 0.3n 23.05n 50n)
@@ -24,8 +27,8 @@ vph2 ph2s 0 pulse(0 {vdd} 26.6n 0.3n 0.3n 23.7n 50n)
 vph2b ph2bs 0 pulse({vdd} 0 26.6n 0.3n 0.3n 23.7n 50n)
 vph2e ph2es 0 pulse(0 {vdd} 26.6n 0.3n 0.3n 23.25n 50n)
 vph2eb ph2ebs 0 pulse({vdd} 0 26.6n 0.3n 0.3n 23.25n 50n)
-vlat1 lat1s 0 pulse(0 {vdd} 25.3n 0.3n 0.3n 25n 50n)
-vlat2 lat2s 0 pulse(0 {vdd} 0.3n 0.3n 0.3n 25n 50n)
+vlat1 lat1s 0 pulse(0 {vdd} 25.3n 0.3n 0.3n 26.35n 50n)
+vlat2 lat2s 0 pulse(0 {vdd} 0.3n 0.3n 0.3n 26.15n 50n)
 rph1 ph1s ph1 50
 rph1b ph1bs ph1b 50
 rph1e ph1es ph1e 50
@@ -49,12 +52,15 @@ xs7 inp inn o7p o7n b7h b7l vrp vrn vcmi vcm vtp vtn ph1 ph1b ph1e ph1eb ph2 ph2
 xcomp8 o7p o7n vcm vcm lat2 b8 b8n vdd 0 comparator
 
 * next-stage load, as in the converter
-xdummy o7p o7n dop don vrp vrn vcmi vcm 0 vdd 0 vdd vdd 0 ph2 ph2b ph2e ph2eb ph1 ph1b vbn vbp vbcn vbcp vdd 0 mdac
+xdummy o7p o7n vcm vcm dsp dsn vrp vrn vcmi 0 vdd 0 vdd ph1 ph1b ph2 ph2b ph2e ph2eb ph1 ph1b vdd 0 mdac_sc
 xdummyc o7p o7n vtp vtn lat2 dcp dcn vdd 0 comparator
+xcw1 o7p 0 cparasitic C=10f
+xcw2 o7n 0 cparasitic C=10f
+xcw3 b8 0 cparasitic C=5f
+xcw4 b8n 0 cparasitic C=5f
 
-* The common-mode loops start settled, as in adc_ramp: a servo on each CMFB gate for the first 150 ns only.
-bcmfb7 0 xs7.xmdac.xota.cmc I=(time<150n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcm)-v(xs7.xmdac.xota.cmc))
-bcmfbd 0 xdummy.xota.cmc I=(time<150n ? 1m : 0)*(v(vbn)+(v(dop)+v(don))/2-v(vcm)-v(xdummy.xota.cmc))
+* The common-mode loop starts settled, as in adc_ramp: a servo on the CMFB gate for the first 150 ns only.
+bcmfb7 0 xs7.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcm)-v(xs7.xmdac.xamp.cmc))
 
 * correction logic, clocked by the bench clock; the bits of stages 1 to 6 are held at 0
 vclock clksrc 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)

@@ -6,8 +6,9 @@ RPH PHS PH 50
 VPHB PHBS 0 pulse({vdd} 0 1n 0.5n 0.5n 23.5n 50n)
 RPHB PHBS PHB 50
 
-* input steps in hold: start-up, 0.4 to 0.8 V, then 10 % beyond full scale
-VIN INS 0 pwl(0 0.6 70n 0.6 71n 0.4 120n 0.4 121n 0.5 170n 0.5 171n 0.6 220n 0.6 221n 0.7 270n 0.7 271n 0.8 320n 0.8 321n 0.38 370n 0.38 371n 0.82)
+* input steps in hold: start-up, 0.4 to 0.8 V, then beyond full scale up to the supply, as an input saturated
+* by a transmit pulse can be
+VIN INS 0 pwl(0 0.6 70n 0.6 71n 0.4 120n 0.4 121n 0.5 170n 0.5 171n 0.6 220n 0.6 221n 0.7 270n 0.7 271n 0.8 320n 0.8 321n 0.38 370n 0.38 371n 0.82 420n 0.82 421n 1.0 470n 1.0 471n 1.1 520n 1.1 521n {vdd})
 RIN INS VIN 100
 
 XB VIN VCS VCF PH PHB VDD 0 bootstrap
@@ -132,6 +133,8 @@ let vs_max = (vs_max + st + abs(vs_max - st))/2
 let st = vecmax(abs(v(PHB) - v(xb.gd)) * (time gt 50n))
 let vs_max = (vs_max + st + abs(vs_max - st))/2
 let st = vecmax(abs(v(xb.gd) - 0) * (time gt 50n))
+let vs_max = (vs_max + st + abs(vs_max - st))/2
+let st = vecmax(abs(v(PHB) - v(VDD)) * (time gt 50n))
 let vs_max = (vs_max + st + abs(vs_max - st))/2
 
 * SFDR of 64 samples taken when the early phase would open the top plates

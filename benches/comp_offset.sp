@@ -26,6 +26,13 @@ Rrefp srcr refp 100
 Rrefn srcr refn 100
 
 Xdut inp inn refp refn clk outp outn vdd 0 comparator
+
+* wiring as the stage routes it to one comparator
+Xw1 inp 0 cparasitic C=5f
+Xw2 inn 0 cparasitic C=5f
+Xw3 refp 0 cparasitic C=10f
+Xw4 refn 0 cparasitic C=10f
+Xw5 clk 0 cparasitic C=5f
 Cloadp outp 0 10f
 Cloadn outn 0 10f
 

@@ -1,4 +1,6 @@
 Kremono stage 7 settling on a full-scale residue step
+.include ../spice/amplifier.spice
+.include ../spice/mdac.spice
 * Stage 7 samples +Vr differential in PH1 and amplifies with SELP in a long PH2, so the residue steps from the reset level to +Vr.
 
 * supplies and references
@@ -45,24 +47,24 @@ R8 selpbs selpb 50
 R9 los lo 50
 R10 his hi 50
 
-* The dummy input also tracks the reset output during the first sampling phase, so it starts from a mid-scale sample.
+* The dummy input tracks the reset output during the first sampling phase, so it starts from a mid-scale sample.
+* Its top plates stay on VCMI, because only its input matters.
 VDS dphss 0 PWL(0 {vdd} 20n {vdd} 20.5n 0 25.5n 0 26n {vdd})
 VDSB dphsbs 0 PWL(0 0 20n 0 20.5n {vdd} 25.5n {vdd} 26n 0)
 R11 dphss dphs 50
 R12 dphsbs dphsb 50
 
-* stage 7 with its dummy stage input and two comparator inputs (gate of a comparator input device)
+* stage 7 with its dummy stage input, the extra and the dummy comparator (held in reset), and their wiring
 X7 inp inn o7p o7n vrp vrn vcmi vcmo selp selpb lo hi lo hi ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbp vbcn vbcp vdd vss mdac
-XD o7p o7n odp odn vrp vrn vcmi vcmo lo hi lo hi lo hi dphs dphsb hi lo lo hi vbn vbp vbcn vbcp vdd vss mdac
-XG1 vss o7p vss vss sg13_lv_nmos w=12u l=0.4u ng=4 m=1
-XG2 vss o7p vss vss sg13_lv_nmos w=12u l=0.4u ng=4 m=1
-XG3 vss o7n vss vss sg13_lv_nmos w=12u l=0.4u ng=4 m=1
-XG4 vss o7n vss vss sg13_lv_nmos w=12u l=0.4u ng=4 m=1
+XD o7p o7n vcmo vcmo dsp dsn vrp vrn vcmi lo hi lo hi lo hi dphs dphsb hi lo lo hi vdd vss mdac_sc
+XK1 o7p o7n vcmo vcmo lo k1p k1n vdd vss comparator
+XK2 o7p o7n vcmo vcmo lo k2p k2n vdd vss comparator
+XW1 o7p vss cparasitic C=10f
+XW2 o7n vss cparasitic C=10f
 
-* CMFB starts settled: a 1 mS servo holds the CMFB gate at its settled level (VBN plus the output common-mode error) and lets go 5 ns before amplification.
-* The dummy input keeps its top plates on VCMI and its servo on, because only its input matters.
-BCM7 0 x7.xota.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcmo)-v(x7.xota.cmc))
-BCMD 0 xd.xota.cmc I=1m*(v(vbn)+(v(odp)+v(odn))/2-v(vcmo)-v(xd.xota.cmc))
+* CMFB starts settled: a 1 mS servo holds the CMFB gate at its settled level (VBN plus the output common-mode error)
+* and lets go 5 ns before amplification.
+BCM7 0 x7.xamp.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcmo)-v(x7.xamp.cmc))
 
 .option method=gear reltol=1e-4
 .control

@@ -1,4 +1,7 @@
 Kremono stage gain and DAC step of stage 1 and of a stage 2 to 7 MDAC
+.include ../spice/amplifier.spice
+.include ../spice/mdac1.spice
+.include ../spice/mdac.spice
 * Stage 1 drives stage 2, which drives a third MDAC as its load. Stage 1 gets -0.1, +0.1 and +0.15 V differential
 * (mid code, mid code, high code), so stage 2 sees -0.2, +0.2 and -0.1 V (mid, mid, low code). For each stage the two
 * mid-code cycles give the gain (1 + c) f and the offset, and the third cycle gives the DAC step c f.
@@ -81,9 +84,9 @@ XK4 o2p o2n vcmo vcmo lo k4p k4n vdd vss comparator
 * CMFB starts settled: a 1 mS servo holds each CMFB gate at its settled level (VBN plus the output common-mode error)
 * and lets go 5 ns before that stage first amplifies. The load keeps its top plates on VCMI, because only its input
 * matters, and its servo also lets go early.
-BCM1 0 x1.xota.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o1p)+v(o1n))/2-v(vcmo)-v(x1.xota.cmc))
-BCM2 0 x2.xota.cmc I=(time<45n ? 1m : 0)*(v(vbn)+(v(o2p)+v(o2n))/2-v(vcmo)-v(x2.xota.cmc))
-BCM3 0 x3.xota.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o3p)+v(o3n))/2-v(vcmo)-v(x3.xota.cmc))
+BCM1 0 x1.xamp.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o1p)+v(o1n))/2-v(vcmo)-v(x1.xamp.cmc))
+BCM2 0 x2.xamp.cmc I=(time<45n ? 1m : 0)*(v(vbn)+(v(o2p)+v(o2n))/2-v(vcmo)-v(x2.xamp.cmc))
+BCM3 0 x3.xamp.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o3p)+v(o3n))/2-v(vcmo)-v(x3.xamp.cmc))
 
 * Stage 2 starts in its amplification phase, so its floating summing nodes are put near VCMI in the operating point.
 .ic v(x2.sump)=0.35 v(x2.sumn)=0.35
@@ -91,11 +94,11 @@ BCM3 0 x3.xota.cmc I=(time<20n ? 1m : 0)*(v(vbn)+(v(o3p)+v(o3n))/2-v(vcmo)-v(x3.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save f1p f1n o1p o1n o2p o2n x2.bfp x2.bfn vrp vrn
+save f1p f1n o1p o1n o2p o2n x2.xsc.bfp x2.xsc.bfn vrp vrn
 tran 0.25n 175n
 let vi1 = v(f1p)-v(f1n)
 let vo1 = v(o1p)-v(o1n)
-let vi2 = v(x2.bfp)-v(x2.bfn)
+let vi2 = v(x2.xsc.bfp)-v(x2.xsc.bfn)
 let vo2 = v(o2p)-v(o2n)
 let vref = v(vrp)-v(vrn)
 meas tran a0 find vi1 at=22.5n

@@ -1,4 +1,6 @@
 * startup: supply ramp with the clock running, settling of the bias and of stage 7's common-mode loop
+.include ../spice/amplifier.spice
+.include ../spice/mdac.spice
 .include ../spice/stage.spice
 .param vdd=1.2 vr=0.4 vcm=0.6
 
@@ -24,8 +26,12 @@ xdecapr vrp vrn 0 decap_vr
 rinp vcm inp 100
 rinn vcm inn 100
 xs7 inp inn o7p o7n b7h b7l vrp vrn vcmi vcm vtp vtn ph1 ph1b ph1e ph1eb ph2 ph2b lat1 vbn vbp vbcn vbcp vdd 0 stage
-xdummy o7p o7n dop don vrp vrn vcmi vcm 0 vdd 0 vdd vdd 0 ph2 ph2b ph2e ph2eb ph1 ph1b vbn vbp vbcn vbcp vdd 0 mdac
+xdummy o7p o7n vcm vcm dsp dsn vrp vrn vcmi 0 vdd 0 vdd ph1 ph1b ph2 ph2b ph2e ph2eb ph1 ph1b vdd 0 mdac_sc
 xcomp8 o7p o7n vcm vcm lat2 b8 b8n vdd 0 comparator
+xcw1 o7p 0 cparasitic C=10f
+xcw2 o7n 0 cparasitic C=10f
+xcw3 b8 0 cparasitic C=5f
+xcw4 b8n 0 cparasitic C=5f
 
 * A looser tolerance than the block benches, since 1 % settling needs no more. It keeps gear integration: with
 * trapezoidal integration the supply ramp stopped on 'timestep too small' at ss_cold.

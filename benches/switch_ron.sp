@@ -18,8 +18,12 @@ XBIAS ibias vbn vbp vbcn vbcp vcmi vdd vss bias
 VHI hi 0 {vdd}
 VLO lo 0 0
 VIN vin 0 0.6
-XS vin vin os on vrp vrn vcmi vcmo lo hi lo hi lo hi hi lo hi lo lo hi vbn vbp vbcn vbcp vdd vss mdac
-XA vcmo vcmo vin vin vrp vrn vcmi vcmo lo hi lo hi lo hi lo hi lo hi hi lo vbn vbp vbcn vbcp vdd vss mdac
+XS vin vin vcmo vcmo sps sns vrp vrn vcmi lo hi lo hi lo hi hi lo hi lo lo hi vdd vss mdac_sc
+XA vcmo vcmo vin vin spa sna vrp vrn vcmi lo hi lo hi lo hi lo hi lo hi hi lo vdd vss mdac_sc
+
+* DC paths for the summing nodes that the amplifying network leaves floating
+RSA spa vcmi 1e9
+RNA sna vcmi 1e9
 
 * test currents
 ITS xs.bfp 0 10u

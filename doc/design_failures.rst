@@ -55,3 +55,67 @@ The first CI run gave ``startup`` no value at ss_cold: ngspice stopped on "Times
 supply node, while VDD was still ramping. That deck had taken the converter decks' options (trapezoidal
 integration, ``reltol=2e-3``). It now runs with gear integration and ``reltol=1e-3``, and at the four corners
 (``signoff sim``) it settles within 0.25 to 0.30 µs of VDD reaching 90 %.
+
+Amplifier gain collapsed at a full-scale residue
+------------------------------------------------
+The first-cut OTA gave 59 to 60 dB at its operating point at the slow corners, and far less at the edge of its
+swing: with the outputs held at a full-scale residue (±0.2 V each side around 0.6 V) it fell to 48.8 dB at ss_hot
+and 52.8 dB at ss_cold (an open-loop DC servo deck at 1.08 V, schematic). At the top of the swing only 0.28 V is
+left for the two PMOS devices, and the unboosted PMOS cascode sat 75 mV into triode; at the bottom the NMOS
+booster's input pair was on the edge of triode. Widening and lengthening devices alone reached 57 to 61 dB. Both
+cascodes are now gain-boosted, the PMOS booster being an NMOS-input stage with a source follower that shifts its
+output down to the cascode gate, the sinks are 2 µm long, and the NMOS cascodes are wide for a low gate-source
+voltage. ``loops`` now prints the gain with the outputs held at ±Vr, and the project row ``ota_gain_fs`` holds it at
+63 dB or more at every corner.
+
+PMOS booster regulated 120 mV off its reference
+-----------------------------------------------
+With a 4 µm-wide PMOS mirror, the booster's reference-side input device sat with 0.1 V across it at ss_hot, in
+triode, and the source node of the PMOS cascode settled 120 mV below its reference. The pair is now narrow and long
+(strong inversion, high gate-source voltage) and the mirror wide (weak inversion, low source-gate voltage), so the
+reference side keeps 0.27 V.
+
+NMOS booster loop with 38 degrees of margin
+-------------------------------------------
+A 3 µm-long NMOS mirror raised the booster's gain, but its gate capacitance put a pole near 70 MHz inside the
+booster loop, which then had 38° of margin at ss_hot. The mirror is 1.5 µm long and the booster output carries a
+9 µm MIM, which sets the crossover near 80 MHz with at least 64° at every corner.
+
+Latch clock 0.42 ns behind its early phase
+------------------------------------------
+With every real load (eight comparators on each latch line, about 1.6 pF), the first-cut latch clocks rose 0.40 to
+0.43 ns after the early phases fell at ss_cold, and only 64 ps before the phase of the driving stage fell
+(``clk_timing`` run inside the whole converter). A gate chain alone can't hold a 0.1 to 0.2 ns window from ff_cold
+to ss_hot, since its delay changes by more than two to one. Each latch clock now follows its early phase through
+a small rppd resistor into the gates of four inv_16 drivers: the RC part tracks the passives, and the window held
+from 0.118 to 0.185 ns at the four corners and the three crossings. The feedback delays of the non-overlap core
+gained two buffers, which keeps the non-overlap at 0.58 ns or more at ff_cold.
+
+Clock edges moved with the simulator's step
+-------------------------------------------
+The clock deck first ran with a 0.1 ns step cap, and its windows came out up to 30 ps off against a 20 ps cap, which
+is a tenth of the latch-delay window. It keeps the 20 ps cap and stops after four periods, about five minutes a
+corner.
+
+On-resistance sweep slowed by whole MDACs
+-----------------------------------------
+``switch_ron`` swept two whole MDACs. With the amplifier extracted, every point of the DC sweep needed gmin
+stepping, and one corner ran for minutes instead of seconds. The deck now holds the switched-capacitor network
+alone, whose switches are all it measures.
+
+Stage 1 settled to 0.073 % at ss_hot after extraction
+-----------------------------------------------------
+With the gain-boosted amplifier and its layout, stage 1's loop crossed over at 56 MHz at ss_hot and settled to
+0.073 % in 20 ns against the plan's 0.05 %. The input pair grew from 40 µm to 64 µm, which raised the crossover by
+about 11 % and the settling to 0.029 % on the schematic. ``mdac1_settle`` now measures it in every run.
+
+Comparator offset from its own layout
+-------------------------------------
+The first drawn comparator had 9 mV of offset with no mismatch: one drain track ran beside the input gates and
+coupled 0.93 fF into one side against 0.34 fF into the other. The drains now sit in the middle of each unit with a
+tail track on either side, and the two sides differ by less than 0.1 fF.
+
+Summing nodes coupled through their straps
+------------------------------------------
+The first drawn switched-capacitor network ran its two summing-node straps 0.4 µm apart, which coupled them by
+12.3 fF and loaded each node twice over. They run 1.4 µm apart, with 5.2 fF between them.

@@ -1,4 +1,7 @@
 * kremono: the analog macro, seven stages and the extra comparator
+.include amplifier.spice
+.include mdac1.spice
+.include mdac.spice
 .include stage1.spice
 .include stage.spice
 
@@ -21,8 +24,14 @@ xs7 O6P O6N O7P O7N B7H B7L VRP VRN VCMI VCM VTP VTN PH1 PH1B PH1E PH1EB PH2 PH2
 * extra comparator on the residue of stage 7, at the end of its amplification
 xcomp8 O7P O7N VCM VCM LAT2 B8 B8N VDD VSS comparator
 
-* dummy stage input on stage 7, so that its loop sees the load of the others
-* (its DAC held at the mid code) and a second comparator
-xdummy O7P O7N DOP DON VRP VRN VCMI VCM VSS VDD VSS VDD VDD VSS PH2 PH2B PH2E PH2EB PH1 PH1B VBN VBP VBCN VBCP VDD VSS mdac
+* Stage 7 drives the sampling network of a stage that has no amplifier (its Cf to VCM and its Cs
+* bottom plates shorted while it would amplify), so its loop sees the load of the others.
+xdummy O7P O7N VCM VCM DSP DSN VRP VRN VCMI VSS VDD VSS VDD PH1 PH1B PH2 PH2B PH2E PH2EB PH1 PH1B VDD VSS mdac_sc
 xdummyc O7P O7N VTP VTN LAT2 DCP DCN VDD VSS comparator
+
+* wiring of the extra and dummy comparators
+xcw1 O7P VSS cparasitic C=10f
+xcw2 O7N VSS cparasitic C=10f
+xcw3 B8 VSS cparasitic C=5f
+xcw4 B8N VSS cparasitic C=5f
 .ends kremono

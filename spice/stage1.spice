@@ -9,4 +9,15 @@ xcomph VINP VINN VTP VTN LAT BH HN VDD VSS comparator
 xcompl VINP VINN VTN VTP LAT BL LN VDD VSS comparator
 
 xlogic BH HN BL LN PHA SELP SELPB SELN SELNB SELZ SELZB VDD VSS dac_logic
+
+* wiring to the comparators: input taps, reference lines, latch clock and outputs
+xcw1 VINP VSS cparasitic C=10f
+xcw2 VINN VSS cparasitic C=10f
+xcw3 VTP VSS cparasitic C=20f
+xcw4 VTN VSS cparasitic C=20f
+xcw5 LAT VSS cparasitic C=10f
+xcw6 BH VSS cparasitic C=5f
+xcw7 HN VSS cparasitic C=5f
+xcw8 BL VSS cparasitic C=5f
+xcw9 LN VSS cparasitic C=5f
 .ends stage1

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Write the sampled-ramp test inputs in tests/cases/ (wrdata's form: index, input, index, code)."""
+"""Write the test inputs in tests/cases/: sampled ramps (wrdata's form: index, input, index, code) and loop gains."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -19,6 +20,20 @@ def write(name, rows):
 def backend_code(x):
     digit = 0 if x < -0.1 else 1 if x < 0.1 else 2
     return digit + ((2 * x - (digit - 1) * 0.4) > 0)
+
+
+def two_pole(low_hertz, high_hertz, gain):
+    """Loop gain gain / ((1 + jf / low) (1 + jf / high)), 1 kHz to 10 GHz at 20 points a decade."""
+    rows = []
+    for step in range(141):
+        hertz = 1e3 * 10 ** (step / 20)
+        value = gain / ((1 + 1j * hertz / low_hertz) * (1 + 1j * hertz / high_hertz))
+        rows.append((hertz, value))
+    return rows
+
+
+def write_loop(name, rows):
+    CASES.joinpath(name).write_text("".join(f" {f:.8e} {t.real:.8e} {t.imag:.8e}\n" for f, t in rows))
 
 
 def main():
@@ -43,6 +58,16 @@ def main():
     first_above = next(i for i, (x, _) in enumerate(reversed_rows) if x > 0.1)
     reversed_rows[first_above] = (reversed_rows[first_above][0], 1)
     write("backend_reversal.txt", reversed_rows)
+
+    # A 60 degree loop: the second pole sits at sqrt(3) times the crossover, 8.660 MHz.
+    crossover = 1e7 / math.sqrt(4 / 3)
+    write_loop("loop_60deg.txt", two_pole(10, crossover * math.sqrt(3), 1e6))
+    write_loop("loop_45deg.txt", two_pole(10, 1e7 / math.sqrt(2), 1e6))
+    write_loop("loop_no_crossing.txt", two_pole(1e12, 2e12, 100))
+    write_loop("loop_positive_feedback.txt", [(f, -t) for f, t in two_pole(10, 1e8, 1e6)])
+    write_loop("loop_short.txt", two_pole(10, 1e8, 1e6)[:5])
+    garbled = CASES.joinpath("loop_60deg.txt").read_text().replace("e+03", "e+O3", 1)
+    CASES.joinpath("loop_garbled.txt").write_text(garbled)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 29 / 64 * 20e6
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def test_ngspice_is_installed():
+    # the measures below can't run without it, and a check that can't run must fail
+    assert shutil.which("ngspice"), "ngspice is not installed"
 
 
 def measure_block():

@@ -11,7 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "rtl" / "kremono_correct_tb.sv"
 RTL = ROOT / "rtl" / "kremono_correct.sv"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+def test_iverilog_is_installed():
+    # the measures below can't run without it, and a check that can't run must fail
+    assert shutil.which("iverilog"), "Icarus Verilog is not installed"
 
 
 def run(tmp_path, rtl):

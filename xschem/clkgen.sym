@@ -7,48 +7,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 0 -10 160 -10 {}
-L 4 0 270 160 270 {}
-L 4 0 -10 0 270 {}
-L 4 160 -10 160 270 {}
-T {@symname} 40 -30 0 0 0.3 0.3 {}
-T {@name} 40 280 0 0 0.2 0.2 {}
-B 5 -22.5 7.5 -17.5 12.5 {name=CLK dir=inout}
-L 7 -20 10 0 10 {}
-T {CLK} 5 4 0 0 0.15 0.15 {}
-B 5 -22.5 27.5 -17.5 32.5 {name=PH1 dir=inout}
-L 7 -20 30 0 30 {}
-T {PH1} 5 24 0 0 0.15 0.15 {}
-B 5 -22.5 47.5 -17.5 52.5 {name=PH1B dir=inout}
-L 7 -20 50 0 50 {}
-T {PH1B} 5 44 0 0 0.15 0.15 {}
-B 5 -22.5 67.5 -17.5 72.5 {name=PH1E dir=inout}
-L 7 -20 70 0 70 {}
-T {PH1E} 5 64 0 0 0.15 0.15 {}
-B 5 -22.5 87.5 -17.5 92.5 {name=PH1EB dir=inout}
-L 7 -20 90 0 90 {}
-T {PH1EB} 5 84 0 0 0.15 0.15 {}
-B 5 -22.5 107.5 -17.5 112.5 {name=PH2 dir=inout}
-L 7 -20 110 0 110 {}
-T {PH2} 5 104 0 0 0.15 0.15 {}
-B 5 -22.5 127.5 -17.5 132.5 {name=PH2B dir=inout}
-L 7 -20 130 0 130 {}
-T {PH2B} 5 124 0 0 0.15 0.15 {}
-B 5 -22.5 147.5 -17.5 152.5 {name=PH2E dir=inout}
-L 7 -20 150 0 150 {}
-T {PH2E} 5 144 0 0 0.15 0.15 {}
-B 5 -22.5 167.5 -17.5 172.5 {name=PH2EB dir=inout}
-L 7 -20 170 0 170 {}
-T {PH2EB} 5 164 0 0 0.15 0.15 {}
-B 5 -22.5 187.5 -17.5 192.5 {name=LAT1 dir=inout}
-L 7 -20 190 0 190 {}
-T {LAT1} 5 184 0 0 0.15 0.15 {}
-B 5 -22.5 207.5 -17.5 212.5 {name=LAT2 dir=inout}
-L 7 -20 210 0 210 {}
-T {LAT2} 5 204 0 0 0.15 0.15 {}
-B 5 -22.5 227.5 -17.5 232.5 {name=VDD dir=inout}
-L 7 -20 230 0 230 {}
-T {VDD} 5 224 0 0 0.15 0.15 {}
-B 5 -22.5 247.5 -17.5 252.5 {name=VSS dir=inout}
-L 7 -20 250 0 250 {}
-T {VSS} 5 244 0 0 0.15 0.15 {}
+L 4 -70 -200 70 -200 {}
+L 4 -70 200 70 200 {}
+L 4 -70 -200 -70 200 {}
+L 4 70 -200 70 200 {}
+L 4 -90 -20 -70 -20 {}
+L 4 70 -180 90 -180 {}
+L 4 70 -140 90 -140 {}
+L 4 70 -100 90 -100 {}
+L 4 70 -60 90 -60 {}
+L 4 70 20 90 20 {}
+L 4 70 60 90 60 {}
+L 4 70 100 90 100 {}
+L 4 70 140 90 140 {}
+L 4 70 -20 90 -20 {}
+L 4 70 180 90 180 {}
+L 4 -90 140 -70 140 {}
+L 4 -90 180 -70 180 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=CLK dir=in}
+B 5 87.5 -182.5 92.5 -177.5 {name=PH1 dir=out}
+B 5 87.5 -142.5 92.5 -137.5 {name=PH1B dir=out}
+B 5 87.5 -102.5 92.5 -97.5 {name=PH1E dir=out}
+B 5 87.5 -62.5 92.5 -57.5 {name=PH1EB dir=out}
+B 5 87.5 17.5 92.5 22.5 {name=PH2 dir=out}
+B 5 87.5 57.5 92.5 62.5 {name=PH2B dir=out}
+B 5 87.5 97.5 92.5 102.5 {name=PH2E dir=out}
+B 5 87.5 137.5 92.5 142.5 {name=PH2EB dir=out}
+B 5 87.5 -22.5 92.5 -17.5 {name=LAT1 dir=out}
+B 5 87.5 177.5 92.5 182.5 {name=LAT2 dir=out}
+B 5 -92.5 137.5 -87.5 142.5 {name=VDD dir=inout}
+B 5 -92.5 177.5 -87.5 182.5 {name=VSS dir=inout}
+T {@symname} -70 -220 0 0 0.3 0.3 {}
+T {@name} -70 205 0 0 0.2 0.2 {}
+T {CLK} -65 -27 0 0 0.2 0.2 {}
+T {PH1} 65 -187 0 1 0.2 0.2 {}
+T {PH1B} 65 -147 0 1 0.2 0.2 {}
+T {PH1E} 65 -107 0 1 0.2 0.2 {}
+T {PH1EB} 65 -67 0 1 0.2 0.2 {}
+T {LAT1} 65 -27 0 1 0.2 0.2 {}
+T {PH2} 65 13 0 1 0.2 0.2 {}
+T {PH2B} 65 53 0 1 0.2 0.2 {}
+T {PH2E} 65 93 0 1 0.2 0.2 {}
+T {PH2EB} 65 133 0 1 0.2 0.2 {}
+T {LAT2} 65 173 0 1 0.2 0.2 {}
+T {VDD} -65 133 0 0 0.2 0.2 {}
+T {VSS} -65 173 0 0 0.2 0.2 {}

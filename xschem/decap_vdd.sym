@@ -7,15 +7,15 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 0 -10 160 -10 {}
-L 4 0 50 160 50 {}
-L 4 0 -10 0 50 {}
-L 4 160 -10 160 50 {}
-T {@symname} 40 -30 0 0 0.3 0.3 {}
-T {@name} 40 60 0 0 0.2 0.2 {}
-B 5 -22.5 7.5 -17.5 12.5 {name=VDD dir=inout}
-L 7 -20 10 0 10 {}
-T {VDD} 5 4 0 0 0.15 0.15 {}
-B 5 -22.5 27.5 -17.5 32.5 {name=VSS dir=inout}
-L 7 -20 30 0 30 {}
-T {VSS} 5 24 0 0 0.15 0.15 {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VDD dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+T {@symname} -60 -60 0 0 0.3 0.3 {}
+T {@name} -60 45 0 0 0.2 0.2 {}
+T {VDD} -55 -27 0 0 0.2 0.2 {}
+T {VSS} -55 13 0 0 0.2 0.2 {}

@@ -7,27 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 0 -10 160 -10 {}
-L 4 0 130 160 130 {}
-L 4 0 -10 0 130 {}
-L 4 160 -10 160 130 {}
-T {@symname} 40 -30 0 0 0.3 0.3 {}
-T {@name} 40 140 0 0 0.2 0.2 {}
-B 5 -22.5 7.5 -17.5 12.5 {name=VRP dir=inout}
-L 7 -20 10 0 10 {}
-T {VRP} 5 4 0 0 0.15 0.15 {}
-B 5 -22.5 27.5 -17.5 32.5 {name=VRN dir=inout}
-L 7 -20 30 0 30 {}
-T {VRN} 5 24 0 0 0.15 0.15 {}
-B 5 -22.5 47.5 -17.5 52.5 {name=VCM dir=inout}
-L 7 -20 50 0 50 {}
-T {VCM} 5 44 0 0 0.15 0.15 {}
-B 5 -22.5 67.5 -17.5 72.5 {name=VTP dir=inout}
-L 7 -20 70 0 70 {}
-T {VTP} 5 64 0 0 0.15 0.15 {}
-B 5 -22.5 87.5 -17.5 92.5 {name=VTN dir=inout}
-L 7 -20 90 0 90 {}
-T {VTN} 5 84 0 0 0.15 0.15 {}
-B 5 -22.5 107.5 -17.5 112.5 {name=VSS dir=inout}
-L 7 -20 110 0 110 {}
-T {VSS} 5 104 0 0 0.15 0.15 {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 60 -40 80 -40 {}
+L 4 60 40 80 40 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VRP dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VRN dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=VCM dir=out}
+B 5 77.5 -42.5 82.5 -37.5 {name=VTP dir=out}
+B 5 77.5 37.5 82.5 42.5 {name=VTN dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=VSS dir=inout}
+T {@symname} -60 -80 0 0 0.3 0.3 {}
+T {@name} -60 65 0 0 0.2 0.2 {}
+T {VRP} -55 -47 0 0 0.2 0.2 {}
+T {VRN} -55 -7 0 0 0.2 0.2 {}
+T {VCM} 55 -7 0 1 0.2 0.2 {}
+T {VTP} 55 -47 0 1 0.2 0.2 {}
+T {VTN} 55 33 0 1 0.2 0.2 {}
+T {VSS} -55 33 0 0 0.2 0.2 {}
