@@ -39,7 +39,7 @@ layouts: $(LAYOUTS:%=build/layout/%.gds)
 
 # What the benches simulate of each drawn leaf: signoff's extraction, whose nets carry the schematic's names,
 # with the parallel fingers of each transistor merged into one device.
-DRAWN := comparator mdac_sc ota cmfb booster_n booster_p
+DRAWN := comparator mdac_sc ota cmfb booster_n booster_p bias
 
 build/pex/%.spice: build/layout/%.gds build/schematic/%.spice tools/merge_fingers.py
 	@mkdir -p build/pex
@@ -69,23 +69,27 @@ ramp: all
 	signoff sim signoff/kremono.toml adc_ramp --corner tt
 	@cat build/signoff/kremono.sim.adc_ramp/spec/adc_ramp/tt/post.log 2>/dev/null || true
 
-# outside CI: each block's shortest bench at the crossings of the specification's ranges, and the stage-1
-# threshold run with a full-scale 9 MHz input; their logs are kept in build/records
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges (make -j4 crossings runs
+# the corners side by side), and the stage-1 threshold run with a full-scale 9 MHz input. Logs go to build/records.
 RECORDS := signoff/records/kremono_records.toml
-CROSSING_BENCHES := bootstrap loops mdac7_settle stage_gain switch_ron comp_offset comp_speed clk_timing startup backend
+CROSSING_BENCHES := bootstrap loops ota_gain mdac7_settle mdac1_settle stage_gain switch_ron comp_offset comp_speed clk_timing startup backend
 CROSSING_CORNERS := ss_cold ff_hot_lv ss_cold_bcs ff_cold_wcs
 
-crossings: all
+crossings: $(CROSSING_CORNERS:%=build/records/crossings.%)
+
+build/records/crossings.%: all
 	@mkdir -p build/records
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 > build/records/$$bench.$$corner.log 2>&1; \
-	    grep "^$$bench $$corner:" build/records/$$bench.$$corner.log || echo "$$bench $$corner: no figures, see build/records"; \
-	done; done
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(RECORDS) $$bench --corner $* --samples 0 --out build/records/$$bench.$* \
+	        > build/records/$$bench.$*.log 2>&1; \
+	    grep "^$$bench $*:" build/records/$$bench.$*.log || echo "$$bench $*: no figures, see build/records"; \
+	done | tee $@
 
 threshold: all
 	@mkdir -p build/records
 	for corner in ss_cold ff_cold; do \
-	    signoff sim $(RECORDS) stage1_threshold --corner $$corner --samples 0 > build/records/stage1_threshold.$$corner.log 2>&1; \
+	    signoff sim $(RECORDS) stage1_threshold --corner $$corner --samples 0 --out build/records/stage1_threshold.$$corner \
+	        > build/records/stage1_threshold.$$corner.log 2>&1; \
 	    grep "^stage1_threshold $$corner:" build/records/stage1_threshold.$$corner.log || echo "stage1_threshold $$corner: no figures"; \
 	done
 

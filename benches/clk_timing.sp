@@ -36,18 +36,18 @@ bcmfb7 0 xadc.xs7.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o7p
 .control
 set num_threads=1
 save xadc.ph1 xadc.ph2 xadc.ph1e xadc.ph2e xadc.lat1 xadc.lat2 xadc.ph1b xadc.ph2b vsup#branch sup
-tran 5p 202n 0 20p
+tran 5p 152n 0 20p
 
-* the fourth period, while the servo still holds the common-mode loops
+* the third period; the servo on the common-mode loops does not touch the clocks
 let half = v(sup)[length(v(sup)) - 1]/2
-meas tran gap21 trig v(xadc.ph2) val=$&half td=150n fall=1 targ v(xadc.ph1) val=$&half td=150n rise=1
-meas tran gap12 trig v(xadc.ph1) val=$&half td=150n fall=1 targ v(xadc.ph2) val=$&half td=150n rise=1
-meas tran lead1 trig v(xadc.ph1e) val=$&half td=150n fall=1 targ v(xadc.ph1) val=$&half td=150n fall=1
-meas tran lead2 trig v(xadc.ph2e) val=$&half td=150n fall=1 targ v(xadc.ph2) val=$&half td=150n fall=1
-meas tran dlat1 trig v(xadc.ph1e) val=$&half td=150n fall=1 targ v(xadc.lat1) val=$&half td=150n rise=1
-meas tran dlat2 trig v(xadc.ph2e) val=$&half td=150n fall=1 targ v(xadc.lat2) val=$&half td=150n rise=1
-meas tran ahead1 trig v(xadc.lat1) val=$&half td=150n rise=1 targ v(xadc.ph1) val=$&half td=150n fall=1
-meas tran ahead2 trig v(xadc.lat2) val=$&half td=150n rise=1 targ v(xadc.ph2) val=$&half td=150n fall=1
+meas tran gap21 trig v(xadc.ph2) val=$&half td=100n fall=1 targ v(xadc.ph1) val=$&half td=100n rise=1
+meas tran gap12 trig v(xadc.ph1) val=$&half td=100n fall=1 targ v(xadc.ph2) val=$&half td=100n rise=1
+meas tran lead1 trig v(xadc.ph1e) val=$&half td=100n fall=1 targ v(xadc.ph1) val=$&half td=100n fall=1
+meas tran lead2 trig v(xadc.ph2e) val=$&half td=100n fall=1 targ v(xadc.ph2) val=$&half td=100n fall=1
+meas tran dlat1 trig v(xadc.ph1e) val=$&half td=100n fall=1 targ v(xadc.lat1) val=$&half td=100n rise=1
+meas tran dlat2 trig v(xadc.ph2e) val=$&half td=100n fall=1 targ v(xadc.lat2) val=$&half td=100n rise=1
+meas tran ahead1 trig v(xadc.lat1) val=$&half td=100n rise=1 targ v(xadc.ph1) val=$&half td=100n fall=1
+meas tran ahead2 trig v(xadc.lat2) val=$&half td=100n rise=1 targ v(xadc.ph2) val=$&half td=100n fall=1
 
 let nonoverlap_min_ns = 1e9*min(gap12, gap21)
 let nonoverlap_max_ns = 1e9*max(gap12, gap21)

@@ -1,4 +1,4 @@
-Kremono loop gain of every feedback loop of the stage 1 and stage 7 MDACs, and the amplifier's DC gain
+Kremono loop gain of every feedback loop of the stage 1 and stage 7 MDACs
 .include ../spice/amplifier.spice
 .include ../spice/mdac.spice
 * Each MDAC is built here from its leaves, as spice/mdac1.spice and spice/mdac.spice build it, with the
@@ -6,21 +6,34 @@ Kremono loop gain of every feedback loop of the stage 1 and stage 7 MDACs, and t
 * network's summing nodes and the amplifier inputs, the common-mode loop between the CMFB network and the
 * CMFB gates, and each gain booster's loop between the booster output and its cascode gate. Source vz_LOOP
 * runs from the network side x_LOOP to the amplifier side y_LOOP, and iz_LOOP injects into y_LOOP.
-* scripts/loop_margin.py finds each loop's crossover and phase margin from the loop gains written here.
+* The two stages have a supply, references and bias each, so they share no node and a loop of each is
+* measured in the same sweep. scripts/loop_margin.py finds each loop's crossover and phase margin from the
+* loop gains written here.
 
-* supplies and references
-VSUP vsup 0 {vdd}
-RSUP vsup vdd 1
+* supplies, references and bias of stage 1 and of stage 7
 VGND vss 0 0
-VRPS vrps 0 {vcm+vr/2}
-RRP vrps vrp 20
-VRNS vrns 0 {vcm-vr/2}
-RRN vrns vrn 20
-VCMS vcms 0 {vcm}
-RCM vcms vcmo 20
-IB 0 ibin 20u
-RIB ibin ibias 10k
-XBIAS ibias vbn vbp vbcn vbcp vcmi vdd vss bias
+VSUP1 vsup1 0 {vdd}
+RSUP1 vsup1 vdd1 1
+VRPS1 vrps1 0 {vcm+vr/2}
+RRP1 vrps1 vrp1 20
+VRNS1 vrns1 0 {vcm-vr/2}
+RRN1 vrns1 vrn1 20
+VCMS1 vcms1 0 {vcm}
+RCM1 vcms1 vcmo1 20
+IB1 0 ibin1 20u
+RIB1 ibin1 ibias1 10k
+XBIAS1 ibias1 vbn1 vbp1 vbcn1 vbcp1 vcmi1 vdd1 vss bias
+VSUP7 vsup7 0 {vdd}
+RSUP7 vsup7 vdd7 1
+VRPS7 vrps7 0 {vcm+vr/2}
+RRP7 vrps7 vrp7 20
+VRNS7 vrns7 0 {vcm-vr/2}
+RRN7 vrns7 vrn7 20
+VCMS7 vcms7 0 {vcm}
+RCM7 vcms7 vcmo7 20
+IB7 0 ibin7 20u
+RIB7 ibin7 ibias7 10k
+XBIAS7 ibias7 vbn7 vbp7 vbcn7 vbcp7 vcmi7 vdd7 vss bias
 
 * phases held by DC levels: amp = amplifying stage, smp = its sampling load
 VAH ampa 0 {vdd}
@@ -47,36 +60,36 @@ RS13 ampb lsel 50
 RS14 ampa lselb 50
 
 * stage 1, loaded by a stage 2 and its two comparators
-X1SC s1p s1n f1p f1n o1p o1n x_s1dp x_s1dn vrp vrn vcmi selp selpb seln selnb selz selzb phse phseb pha phab vdd vss mdac1_sc
-X1OTA y_s1dn y_s1dp o1p o1n y_s1c r1fn r1fp r1sn r1sp y_s1bnn y_s1bnp y_s1bpn y_s1bpp pha phab vbn vbp vdd vss ota
-X1CM o1p o1n x_s1c vcmo vbn phs phsb pha phab vdd vss cmfb
-X1BNN r1fn vbcn x_s1bnn vbp vdd vss booster_n
-X1BNP r1fp vbcn x_s1bnp vbp vdd vss booster_n
-X1BPN r1sn vbcp x_s1bpn vbn vdd vss booster_p
-X1BPP r1sp vbcp x_s1bpp vbn vdd vss booster_p
+X1SC s1p s1n f1p f1n o1p o1n x_s1dp x_s1dn vrp1 vrn1 vcmi1 selp selpb seln selnb selz selzb phse phseb pha phab vdd1 vss mdac1_sc
+X1OTA y_s1dn y_s1dp o1p o1n y_s1c r1fn r1fp r1sn r1sp y_s1bnn y_s1bnp y_s1bpn y_s1bpp pha phab vbn1 vbp1 vdd1 vss ota
+X1CM o1p o1n x_s1c vcmo1 vbn1 phs phsb pha phab vdd1 vss cmfb
+X1BNN r1fn vbcn1 x_s1bnn vbp1 vdd1 vss booster_n
+X1BNP r1fp vbcn1 x_s1bnp vbp1 vdd1 vss booster_n
+X1BPN r1sn vbcp1 x_s1bpn vbn1 vdd1 vss booster_p
+X1BPP r1sp vbcp1 x_s1bpp vbn1 vdd1 vss booster_p
 X1W1 x_s1c vss cparasitic C=2f
-X2 o1p o1n l2p l2n vrp vrn vcmi vcmo lsel lselb lsel lselb lsel lselb lphs lphsb lphse lphseb lpha lphab vbn vbp vbcn vbcp vdd vss mdac
-X2K1 o1p o1n vcmo vcmo ampb k1p k1n vdd vss comparator
-X2K2 o1p o1n vcmo vcmo ampb k2p k2n vdd vss comparator
+X2 o1p o1n l2p l2n vrp1 vrn1 vcmi1 vcmo1 lsel lselb lsel lselb lsel lselb lphs lphsb lphse lphseb lpha lphab vbn1 vbp1 vbcn1 vbcp1 vdd1 vss mdac
+X2K1 o1p o1n vcmo1 vcmo1 ampb k1p k1n vdd1 vss comparator
+X2K2 o1p o1n vcmo1 vcmo1 ampb k2p k2n vdd1 vss comparator
 X2W1 o1p vss cparasitic C=10f
 X2W2 o1n vss cparasitic C=10f
 
 * stage 7, loaded by the dummy stage input and two comparators
-X7SC vcmo vcmo o7p o7n x_s7dp x_s7dn vrp vrn vcmi selp selpb seln selnb selz selzb phs phsb phse phseb pha phab vdd vss mdac_sc
-X7OTA y_s7dn y_s7dp o7p o7n y_s7c r7fn r7fp r7sn r7sp y_s7bnn y_s7bnp y_s7bpn y_s7bpp pha phab vbn vbp vdd vss ota
-X7CM o7p o7n x_s7c vcmo vbn phs phsb pha phab vdd vss cmfb
-X7BNN r7fn vbcn x_s7bnn vbp vdd vss booster_n
-X7BNP r7fp vbcn x_s7bnp vbp vdd vss booster_n
-X7BPN r7sn vbcp x_s7bpn vbn vdd vss booster_p
-X7BPP r7sp vbcp x_s7bpp vbn vdd vss booster_p
+X7SC vcmo7 vcmo7 o7p o7n x_s7dp x_s7dn vrp7 vrn7 vcmi7 selp selpb seln selnb selz selzb phs phsb phse phseb pha phab vdd7 vss mdac_sc
+X7OTA y_s7dn y_s7dp o7p o7n y_s7c r7fn r7fp r7sn r7sp y_s7bnn y_s7bnp y_s7bpn y_s7bpp pha phab vbn7 vbp7 vdd7 vss ota
+X7CM o7p o7n x_s7c vcmo7 vbn7 phs phsb pha phab vdd7 vss cmfb
+X7BNN r7fn vbcn7 x_s7bnn vbp7 vdd7 vss booster_n
+X7BNP r7fp vbcn7 x_s7bnp vbp7 vdd7 vss booster_n
+X7BPN r7sn vbcp7 x_s7bpn vbn7 vdd7 vss booster_p
+X7BPP r7sp vbcp7 x_s7bpp vbn7 vdd7 vss booster_p
 X7W1 x_s7c vss cparasitic C=2f
 X7W2 x_s7dp vss cparasitic C=3f
 X7W3 x_s7dn vss cparasitic C=3f
 X7W4 o7p vss cparasitic C=18f
 X7W5 o7n vss cparasitic C=18f
-X8SC o7p o7n vcmo vcmo d8p d8n vrp vrn vcmi ampb ampa ampb ampa ampb ampa lphs lphsb lphse lphseb lpha lphab vdd vss mdac_sc
-X8K1 o7p o7n vcmo vcmo ampb k3p k3n vdd vss comparator
-X8K2 o7p o7n vcmo vcmo ampb k4p k4n vdd vss comparator
+X8SC o7p o7n vcmo7 vcmo7 d8p d8n vrp7 vrn7 vcmi7 ampb ampa ampb ampa ampb ampa lphs lphsb lphse lphseb lpha lphab vdd7 vss mdac_sc
+X8K1 o7p o7n vcmo7 vcmo7 ampb k3p k3n vdd7 vss comparator
+X8K2 o7p o7n vcmo7 vcmo7 ampb k4p k4n vdd7 vss comparator
 
 * injection sources, all zero until a run sets one
 VZ_S1DP y_s1dp x_s1dp dc 0 ac 0
@@ -110,118 +123,75 @@ IZ_S7BPP 0 y_s7bpp dc 0 ac 0
 
 * DC only, through 1 TH: summing nodes at VCMI with the differential output fed back, and each CMFB gate
 * where the settled switched-capacitor CMFB holds it (VBN plus the output common-mode error)
-BSM1P ss1p 0 V=v(vcmi)+(v(o1p)-v(o1n))/2
-BSM1N ss1n 0 V=v(vcmi)-(v(o1p)-v(o1n))/2
-BSM7P ss7p 0 V=v(vcmi)+(v(o7p)-v(o7n))/2
-BSM7N ss7n 0 V=v(vcmi)-(v(o7p)-v(o7n))/2
+BSM1P ss1p 0 V=v(vcmi1)+(v(o1p)-v(o1n))/2
+BSM1N ss1n 0 V=v(vcmi1)-(v(o1p)-v(o1n))/2
+BSM7P ss7p 0 V=v(vcmi7)+(v(o7p)-v(o7n))/2
+BSM7N ss7n 0 V=v(vcmi7)-(v(o7p)-v(o7n))/2
 LS1P ss1p x_s1dp 1e12
 LS1N ss1n x_s1dn 1e12
 LS7P ss7p x_s7dp 1e12
 LS7N ss7n x_s7dn 1e12
-BCM1 sv1 0 V=v(vbn)+((v(o1p)+v(o1n))/2-v(vcmo))
-BCM2 sv2 0 V=v(vbn)+((v(l2p)+v(l2n))/2-v(vcmo))
-BCM7 sv7 0 V=v(vbn)+((v(o7p)+v(o7n))/2-v(vcmo))
+BCM1 sv1 0 V=v(vbn1)+((v(o1p)+v(o1n))/2-v(vcmo1))
+BCM2 sv2 0 V=v(vbn1)+((v(l2p)+v(l2n))/2-v(vcmo1))
+BCM7 sv7 0 V=v(vbn7)+((v(o7p)+v(o7n))/2-v(vcmo7))
 LC1 sv1 x_s1c 1e12
 LC2 sv2 x2.xamp.cmc 1e12
 LC7 sv7 x_s7c 1e12
 
-* DC gain of the amplifier, with the outputs held at 0 and at +-Vr differential (a full-scale residue) by a
-* DC servo, and a test signal through 1 F; each output carries stage 7's load (Cf in series, the next stage
-* sampling, two comparators and wiring, 440 fF)
-XGZ gzip gzin gzop gzon vcmo phs phsb pha phab vbn vbp vbcn vbcp vdd vss amplifier
-XGP gpip gpin gpop gpon vcmo phs phsb pha phab vbn vbp vbcn vbcp vdd vss amplifier
-XGM gmip gmin gmop gmon vcmo phs phsb pha phab vbn vbp vbcn vbcp vdd vss amplifier
-CGZP gzop vss 440f
-CGZN gzon vss 440f
-CGPP gpop vss 440f
-CGPN gpon vss 440f
-CGMP gmop vss 440f
-CGMN gmon vss 440f
-BGZP hzp 0 V=v(vcmi)-0.05*(v(gzop)-v(gzon))
-BGZN hzn 0 V=v(vcmi)+0.05*(v(gzop)-v(gzon))
-BGPP hpp 0 V=v(vcmi)-0.05*(v(gpop)-v(gpon)-{vr})
-BGPN hpn 0 V=v(vcmi)+0.05*(v(gpop)-v(gpon)-{vr})
-BGMP hmp 0 V=v(vcmi)-0.05*(v(gmop)-v(gmon)+{vr})
-BGMN hmn 0 V=v(vcmi)+0.05*(v(gmop)-v(gmon)+{vr})
-LGZP hzp gzip 1e12
-LGZN hzn gzin 1e12
-LGPP hpp gpip 1e12
-LGPN hpn gpin 1e12
-LGMP hmp gmip 1e12
-LGMN hmn gmin 1e12
-BGZC gzc 0 V=v(vbn)+((v(gzop)+v(gzon))/2-v(vcmo))
-BGPC gpc 0 V=v(vbn)+((v(gpop)+v(gpon))/2-v(vcmo))
-BGMC gmc 0 V=v(vbn)+((v(gmop)+v(gmon))/2-v(vcmo))
-LGZC gzc xgz.cmc 1e12
-LGPC gpc xgp.cmc 1e12
-LGMC gmc xgm.cmc 1e12
-VGT gt 0 dc 0 ac 0
-CGZ1 gt gzip 1
-CGP1 gt gpip 1
-CGM1 gt gmip 1
-VGB gb 0 dc 0 ac 0 180
-CGZ2 gb gzin 1
-CGP2 gb gpin 1
-CGM2 gb gmin 1
-
 .control
 set num_threads=1
 op
-print v(o1p) v(o1n) v(o7p) v(o7n) v(gpop)-v(gpon) v(gmop)-v(gmon) v(vbn) v(vcmi) v(vbp) v(vbcn) v(vbcp)
+print v(o1p) v(o1n) v(o7p) v(o7n) v(vbn1) v(vcmi1) v(vbp1) v(vbcn1) v(vbcp1)
 
-* DC gain at the three output levels
-alter @vgt[acmag]=0.5
-alter @vgb[acmag]=0.5
-ac dec 1 1k 10meg
-let gain_zero = db(v(gzop)-v(gzon))
-let gain_pos = db(v(gpop)-v(gpon))
-let gain_neg = db(v(gmop)-v(gmon))
-let dc_gain_db = gain_zero[0]
-let dc_gain_fs_db = min(gain_pos[0], gain_neg[0])
-* past the dominant pole the gain falls 20 dB a decade, so 10 MHz times the gain there is the loaded GBW
-let gbw_mhz = 10*10^(gain_zero[4]/20)
-echo "dc_gain_db = $&dc_gain_db"
-echo "dc_gain_fs_db = $&dc_gain_fs_db"
-echo "gbw_mhz = $&gbw_mhz"
-alter @vgt[acmag]=0
-alter @vgb[acmag]=0
-
-* single-ended loops: common mode and the boosters
-foreach loop s1c s1bnn s1bnp s1bpn s1bpp s7c s7bnn s7bnp s7bpn s7bpp
-  alter @vz_{$loop}[acmag]=1
-  ac dec 20 1k 10g
-  let tv = -v(x_{$loop})/v(y_{$loop})
+* single-ended loops, common mode and the boosters, a stage-1 loop and its stage-7 twin in each sweep
+foreach loop c bnn bnp bpn bpp
+  alter @vz_s1{$loop}[acmag]=1
+  alter @vz_s7{$loop}[acmag]=1
+  ac dec 10 1k 10g
+  let tv1 = -v(x_s1{$loop})/v(y_s1{$loop})
+  let tv7 = -v(x_s7{$loop})/v(y_s7{$loop})
   set voltage_run = $curplot
-  alter @vz_{$loop}[acmag]=0
-  alter @iz_{$loop}[acmag]=1
-  ac dec 20 1k 10g
-  let ix = i(vz_{$loop})
-  let ti = ix/(1 - ix)
-  let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-  alter @iz_{$loop}[acmag]=0
-  wrdata loop_{$loop}.txt t
+  alter @vz_s1{$loop}[acmag]=0
+  alter @vz_s7{$loop}[acmag]=0
+  alter @iz_s1{$loop}[acmag]=1
+  alter @iz_s7{$loop}[acmag]=1
+  ac dec 10 1k 10g
+  let ix1 = i(vz_s1{$loop})
+  let ix7 = i(vz_s7{$loop})
+  let ti1 = ix1/(1 - ix1)
+  let ti7 = ix7/(1 - ix7)
+  let t1 = ({$voltage_run}.tv1*ti1 - 1)/({$voltage_run}.tv1 + ti1 + 2)
+  let t7 = ({$voltage_run}.tv7*ti7 - 1)/({$voltage_run}.tv7 + ti7 + 2)
+  alter @iz_s1{$loop}[acmag]=0
+  alter @iz_s7{$loop}[acmag]=0
+  wrdata loop_s1{$loop}.txt t1
+  wrdata loop_s7{$loop}.txt t7
   destroy all
 end
 
-* differential loops, injected in antiphase on both halves
-foreach loop s1d s7d
-  alter @vz_{$loop}p[acmag]=0.5
-  alter @vz_{$loop}n[acmag]=0.5
-  ac dec 20 1k 10g
-  let tv = -(v(x_{$loop}p)-v(x_{$loop}n))/(v(y_{$loop}p)-v(y_{$loop}n))
-  set voltage_run = $curplot
-  alter @vz_{$loop}p[acmag]=0
-  alter @vz_{$loop}n[acmag]=0
-  alter @iz_{$loop}p[acmag]=0.5
-  alter @iz_{$loop}n[acmag]=0.5
-  ac dec 20 1k 10g
-  let ix = i(vz_{$loop}p) - i(vz_{$loop}n)
-  let ti = ix/(1 - ix)
-  let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-  alter @iz_{$loop}p[acmag]=0
-  alter @iz_{$loop}n[acmag]=0
-  wrdata loop_{$loop}.txt t
-  destroy all
+* differential loops, injected in antiphase on both halves of each stage
+foreach stage s1 s7
+  alter @vz_{$stage}dp[acmag]=0.5
+  alter @vz_{$stage}dn[acmag]=0.5
 end
+ac dec 10 1k 10g
+let tv1 = -(v(x_s1dp)-v(x_s1dn))/(v(y_s1dp)-v(y_s1dn))
+let tv7 = -(v(x_s7dp)-v(x_s7dn))/(v(y_s7dp)-v(y_s7dn))
+set voltage_run = $curplot
+foreach stage s1 s7
+  alter @vz_{$stage}dp[acmag]=0
+  alter @vz_{$stage}dn[acmag]=0
+  alter @iz_{$stage}dp[acmag]=0.5
+  alter @iz_{$stage}dn[acmag]=0.5
+end
+ac dec 10 1k 10g
+let ix1 = i(vz_s1dp) - i(vz_s1dn)
+let ix7 = i(vz_s7dp) - i(vz_s7dn)
+let ti1 = ix1/(1 - ix1)
+let ti7 = ix7/(1 - ix7)
+let t1 = ({$voltage_run}.tv1*ti1 - 1)/({$voltage_run}.tv1 + ti1 + 2)
+let t7 = ({$voltage_run}.tv7*ti7 - 1)/({$voltage_run}.tv7 + ti7 + 2)
+wrdata loop_s1d.txt t1
+wrdata loop_s7d.txt t7
 .endc
 .end

@@ -119,3 +119,20 @@ Summing nodes coupled through their straps
 ------------------------------------------
 The first drawn switched-capacitor network ran its two summing-node straps 0.4 µm apart, which coupled them by
 12.3 fF and loaded each node twice over. They run 1.4 µm apart, with 5.2 fF between them.
+
+Whole converter four times slower after extraction
+--------------------------------------------------
+The first extracted run of the whole converter simulated about 230 ns in seven minutes, on course for about two
+hours a corner. ngspice's accounting over the first 200 ns put 80 % of the time in device evaluation, and the
+extracted netlists held one device per drawn finger: 228 transistors in the amplifier core where the schematic has
+15, about 3,400 in the converter against 750. The Makefile now merges parallel fingers into one multiplied
+device (``tools/merge_fingers.py``); the first 200 ns then took 110 s, against 133 s on the schematic and 124 s
+for the first cut, and ``adc_ramp`` took 37 CPU-minutes at tt.
+
+Clock windows moved with the extracted loads
+--------------------------------------------
+Tuned on the schematic loads, the clock generator met every window there, but with the drawn leaves extracted the
+latch clock rose 0.192 ns after its early phase at ss_cold and the lead of the early phase reached 0.84 ns at
+ss_hot (``clk_timing``, ``signoff sim``). The latch resistor went from 1.1 µm to 1.0 µm and the short-channel
+early-phase delay got its third buffer back, which gave 0.117 to 0.186 ns and a lead of at most 0.75 ns at the
+four corners and the three crossings on the extracted loads.
