@@ -4,7 +4,8 @@
 .param vdd=1.2 vr=0.4 vcm=0.6
 
 * Supplies and references through their source impedances. Every source rises from 0 V in the first 10 ns,
-* so the operating point is all zeros and needs no solving; ten periods at mid-scale then let the bias settle.
+* so the operating point is all zeros and needs no solving; sixteen periods at mid-scale then let the bias settle.
+* At ss_cold its lines, loaded by the gates of seven amplifiers, take about 0.75 us.
 vsup sup 0 pwl(0 0 10n {vdd})
 rsup sup vdd 1
 vrefp refp 0 pwl(0 0 10n {vcm+vr/2})
@@ -42,13 +43,14 @@ acode [c7 c6 c5 c4 c3 c2 c1 c0 cvalid] [a7 a6 a5 a4 a3 a2 a1 a0 avalid] fromlogi
 .model fromlogic dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 * Looser tolerances and trapezoidal integration than the block benches: together they cut the run time by a
-* third, and the converter needs a small fraction of an LSB of accuracy from them.
-.option reltol=2e-3 method=trap itl4=30 abstol=1e-10 vntol=1e-5
+* third, and the converter needs a small fraction of an LSB of accuracy from them. The current tolerance stays at
+* its default, because at 1e-10 A the start-up at ss_cold stopped on a collapsed time step.
+.option reltol=2e-3 method=trap itl4=30 vntol=1e-5
 
 .control
 set num_threads=1
 save vinp vinn a7 a6 a5 a4 a3 a2 a1 a0 avalid sup refp refn vsup#branch vrefp#branch vrefn#branch
-tran 0.1n 3930n 0 1n
+tran 0.1n 4230n 0 1n
 
 * sample n is taken as PH1 ends in period n; its code leaves the logic after rising edge n+5
 let code = a7*128 + a6*64 + a5*32 + a4*16 + a3*8 + a2*4 + a1*2 + a0
@@ -57,8 +59,8 @@ let vsampled = vector(64)
 let codes = vector(64)
 let k = 0
 while k < 64
-  let tsample = (k + 10) * 50n + 24n
-  let tcode = (k + 15) * 50n + 25n
+  let tsample = (k + 16) * 50n + 24n
+  let tcode = (k + 21) * 50n + 25n
   meas tran vs find vin at=$&tsample
   meas tran cs find code at=$&tcode
   let vsampled[k] = vs
@@ -79,7 +81,7 @@ setplot $ramp
 
 * power from the supply and both references over the ramp
 let psup = -v(sup) * vsup#branch - v(refp) * vrefp#branch - v(refn) * vrefn#branch
-meas tran p_avg avg psup from=500n to=3700n
+meas tran p_avg avg psup from=800n to=4000n
 let p_mw = p_avg * 1000
 print p_mw
 .endc

@@ -39,7 +39,8 @@ ICF VCF 0 pulse(0 100u 10n 0.2n 0.2n 12n 50n)
 
 .control
 set num_threads=1
-tran 10p 3230n 0 0.2n
+* A 0.2 ns step cap stopped the run at tt on a collapsed time step, with the input at the supply.
+tran 10p 3230n 0 0.1n
 
 * boost voltage at the end of each hold and on-resistance late in each track, 0.4 to 0.8 V
 let vboost_min = 10

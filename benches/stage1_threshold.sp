@@ -36,18 +36,20 @@ bcmfb7 0 xadc.xs7.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o7p
 .control
 set num_threads=1
 save vinp vinn xadc.xs1.scsp xadc.xs1.scsn xadc.ph1e xadc.lat1 sup
-tran 10p 2110n 0 50p
+tran 10p 2410n 0 50p
 
 * Sample k is held on Cs from the fall of PH1E (the top plates open) and the comparators decide from the
-* rise of LAT1. The error is the comparator input at that rise less the sampled input.
+* rise of LAT1. The error is the comparator input at that rise less the sampled input. The 32 samples start in
+* period 16, once the bias lines have settled.
 let half = v(sup)[length(v(sup)) - 1]/2
 let vin = v(vinp) - v(vinn)
 let vheld = v(xadc.xs1.scsp) - v(xadc.xs1.scsn)
 let err_max = 0
+let worst_sample = 0
 let err_sum = 0
 let k = 0
 while k < 32
-  let tstart = (k + 10) * 50n
+  let tstart = (k + 16) * 50n
   meas tran tsample when v(xadc.ph1e)=$&half fall=1 td=$&tstart
   meas tran tlatch when v(xadc.lat1)=$&half rise=1 td=$&tstart
   meas tran vs find vheld at=$&tsample
@@ -56,6 +58,7 @@ while k < 32
   let err_sum = err_sum + err*err
   if abs(err) > err_max
     let err_max = abs(err)
+    let worst_sample = k
   end
   let k = k + 1
 end
@@ -63,5 +66,6 @@ let err_max_mv = 1000*err_max
 let err_rms_mv = 1000*sqrt(err_sum/32)
 echo "threshold_err_max_mv = $&err_max_mv"
 echo "threshold_err_rms_mv = $&err_rms_mv"
+echo "threshold_err_worst_sample = $&worst_sample"
 .endc
 .end

@@ -22,6 +22,16 @@ xref vrp vrn vcm vtp vtn 0 refgen
 xdecap vdd 0 decap_vdd
 xdecapr vrp vrn 0 decap_vr
 
+* The bias lines also carry the gates of the other six amplifiers, here as MOS capacitors of the same sizes.
+* Their channels are fully inverted, so they load the lines somewhat more than the saturated devices do.
+xlp1 vdd vbp vdd vdd sg13_lv_pmos w=216u l=0.8u ng=54 m=6
+xlp2 vdd vbp vdd vdd sg13_lv_pmos w=76u l=0.8u ng=19 m=12
+xlp3 vdd vbp vdd vdd sg13_lv_pmos w=48u l=0.8u ng=8 m=12
+xln1 0 vbn 0 0 sg13_lv_nmos w=96u l=2u ng=12 m=12
+xln2 0 vbn 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=24
+xlc1 vdd vbcn vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=12
+xlc2 0 vbcp 0 0 sg13_lv_nmos w=4u l=3u ng=2 m=12
+
 * stage 7 with its input at mid-scale and its next-stage load
 rinp vcm inp 100
 rinn vcm inn 100
