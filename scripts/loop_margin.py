@@ -3,9 +3,8 @@
 import cmath
 import math
 import sys
-from pathlib import Path
 
-from samples import BadSamples, run_file
+from samples import BadSamples, numbers, run_file
 
 DIFFERENTIAL = {"s1d": "s1", "s7d": "s7"}
 COMMON_MODE = {"s1c": "cm1", "s7c": "cm7"}
@@ -15,20 +14,7 @@ LOOPS = list(DIFFERENTIAL) + list(COMMON_MODE) + BOOSTERS
 
 def read(path):
     """[(hertz, complex loop gain)] from a wrdata file of one complex vector: frequency, real, imaginary."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadSamples(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            words = [float(word) for word in line.split()]
-        except ValueError:
-            raise BadSamples(f"{path}:{number}: not a row of numbers") from None
-        if len(words) != 3 or not all(map(math.isfinite, words)):
-            raise BadSamples(f"{path}:{number}: wants three finite numbers, has {len(words)}")
-        rows.append((words[0], complex(words[1], words[2])))
+    rows = [(words[0], complex(words[1], words[2])) for words in numbers(path, 3, "three")]
     if len(rows) < 10:
         raise BadSamples(f"{path}: {len(rows)} frequencies, too few for a sweep")
     if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):

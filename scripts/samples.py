@@ -10,8 +10,8 @@ class BadSamples(Exception):
     pass
 
 
-def read(path, count):
-    """[(input in volts, code)] from a wrdata file of two vectors: index, input, index, code on each line."""
+def numbers(path, width, name):
+    """The rows of a wrdata file, each of exactly `width` finite numbers; blank lines are skipped."""
     path = Path(path)
     if not path.is_file():
         raise BadSamples(f"{path} is missing")
@@ -23,9 +23,15 @@ def read(path, count):
             words = [float(word) for word in line.split()]
         except ValueError:
             raise BadSamples(f"{path}:{number}: not a row of numbers") from None
-        if len(words) != 4 or not all(map(math.isfinite, words)):
-            raise BadSamples(f"{path}:{number}: wants four finite numbers, has {len(words)}")
-        rows.append((words[1], words[3]))
+        if len(words) != width or not all(map(math.isfinite, words)):
+            raise BadSamples(f"{path}:{number}: wants {name} finite numbers, has {len(words)}")
+        rows.append(words)
+    return rows
+
+
+def read(path, count):
+    """[(input in volts, code)] from a wrdata file of two vectors: index, input, index, code on each line."""
+    rows = [(words[1], words[3]) for words in numbers(path, 4, "four")]
     if len(rows) != count:
         raise BadSamples(f"{path}: {len(rows)} samples, wants {count}")
     for volts, code in rows:
