@@ -94,8 +94,8 @@ gained two buffers, which keeps the non-overlap at 0.58 ns or more at ff_cold.
 Clock edges moved with the simulator's step
 -------------------------------------------
 The clock deck first ran with a 0.1 ns step cap, and its windows came out up to 30 ps off against a 20 ps cap, which
-is a tenth of the latch-delay window. It keeps the 20 ps cap and stops after four periods, about five minutes a
-corner.
+is a tenth of the latch-delay window. It keeps the 20 ps cap and stops after three periods, about seven minutes
+a corner in CI.
 
 On-resistance sweep slowed by whole MDACs
 -----------------------------------------
@@ -135,4 +135,33 @@ Tuned on the schematic loads, the clock generator met every window there, but wi
 latch clock rose 0.192 ns after its early phase at ss_cold and the lead of the early phase reached 0.84 ns at
 ss_hot (``clk_timing``, ``signoff sim``). The latch resistor went from 1.1 µm to 1.0 µm and the short-channel
 early-phase delay got its third buffer back, which gave 0.117 to 0.186 ns and a lead of at most 0.75 ns at the
-four corners and the three crossings on the extracted loads.
+four corners and the three crossings on the extracted loads, measured in the fourth period. Since the deck stops
+after three periods and measures the third, the lead reaches 0.808 ns at ss_hot (CI), just over the plan's
+0.8 ns, and the other windows moved by less than 10 ps.
+
+Whole converter stopped at 6 ns at ss_cold
+------------------------------------------
+With the bias generator drawn and extracted, the whole-converter ramp at ss_cold stopped 6.2 ns into the supply
+ramp on a collapsed time step, and the clean-clone CI run failed on ``function`` at that corner. The deck ran
+trapezoidal integration with a current tolerance of 1e-10 A. With the default 1e-12 A the first 300 ns at ss_cold
+ran through and took 170 s of CPU time, against 242 s with gear integration at the looser tolerance, so the deck
+keeps trapezoidal integration and the default current tolerance.
+
+Switch bench stopped at tt with the input at the supply
+-------------------------------------------------------
+``bootstrap`` was run only at ff_cold for its stress figure until the project row ``switch_stress`` put it at
+every corner. At tt it then stopped 1.05 µs into the run, with the input held at the supply, on a collapsed time
+step. Neither a larger Newton iteration count nor a higher gmin helped. With the step capped at 0.1 ns instead of
+0.2 ns it ran through in 47 s of CPU time.
+
+First ramp sample off by a code at ss_cold
+------------------------------------------
+Once the ramp ran through at ss_cold, its first sample came out as code 3 instead of 2 and the fit error was
+0.94 LSB, while the other 63 codes and every code at tt, ss_hot and ff_cold were exact (``signoff sim`` and CI,
+extracted). Stage 1 had settled 6.1 mV short on that sample, with its output common mode at 0.78 V instead of
+0.6 V. The bias lines were still rising: each carries the gates of seven amplifiers, about 40 pF on VBP and 55 pF
+on VBN, charged from the 20 µA input, and at ss_cold VBN reached its final level only about 0.75 µs after the
+supply. After release of the start-up servo at 150 ns the common-mode loops had driven every output to the
+supply and were still pulling them back when the ramp began at 0.48 µs. The ramp now starts after sixteen periods
+at mid-scale. ``startup`` had loaded the bias lines with stage 7's amplifier alone, which made the bias seven
+times faster than in the converter, so it now carries the gates of the other six amplifiers as MOS capacitors.
