@@ -192,13 +192,14 @@ Each row gives the figure, the limit that CI holds it to (a locked row, a projec
      - 0, 0, 1.32 mV
      - 0, 0, 1.32 mV
 
-Every block works at every crossing, and every row that CI holds is met there. The one figure outside its budget
-is the comparator's input kickback, which is larger at the fast corners (11.55 mV at ff_cold_wcs, and 11.55 mV at
-ff_cold in a ``signoff sim`` run of ``comp_speed``) than at the slow ones. It stays in ``signoff/pending``. The kick comes after the top-plate
-switch has opened, so it can't change the sampled charge, and it reaches the other comparator of the stage while
-that one is already regenerating. The back end, whose deck holds stage 7 with its two comparators and the extra
-comparator, placed its transitions within 1.32 mV of ideal at every crossing. The Cf switch's 1.58 kΩ at ss_cold, with the
-150 fF of Cf, puts its pole near 0.67 GHz, eight times stage 7's 78 MHz crossover. The stage-input gate's 785 Ω is inside its 1 kΩ budget.
+Every block works at every crossing, and every row that CI holds is met there. The one figure outside its budget is
+the comparator's input kickback, which is larger at the fast corners (11.55 mV at ff_cold_wcs, and 11.55 mV at
+ff_cold in a ``signoff sim`` run of ``comp_speed``) than at the slow ones. It stays in ``signoff/pending``. The
+kick comes after the top-plate switch has opened, so it can't change the sampled charge, and it reaches the other
+comparator of the stage while that one is already regenerating. The back end, whose deck holds stage 7 with its two
+comparators and the extra comparator, placed its transitions within 1.32 mV of ideal at every crossing. The Cf
+switch's 1.58 kΩ at ss_cold, with the 150 fF of Cf, puts its pole near 0.67 GHz, eight times stage 7's 78 MHz
+crossover. The stage-input gate's 785 Ω is inside its 1 kΩ budget.
 
 The clock figures are measured in the third clock period of the whole converter, 100 to 150 ns after the supply
 rises. That is inside the start-up of the bias lines, which takes about 0.75 µs at ss_cold, so the analog nodes
@@ -232,9 +233,11 @@ offset.
      - 15
 
 The plan allows 0.3 ns of skew between the sample and the comparators, 7 mV on this input. At ss_cold the worst
-sample is inside it. At ff_cold one sample reaches 9.24 mV, although the RMS error, which follows the slope of
-the sine, is hardly larger than at ss_cold and the latch clock is 70 ps earlier there. The fast comparator's input
-kickback, 11.55 mV at ff_cold, may already be on the input at the latch edge where the error is read. The run
-prints only the worst sample, so this is not settled, and the miss stays in ``signoff/pending``. The threshold
-budget that the skew is part of still holds: 4 sigma of offset (17.1 mV in CI), this 9.24 mV and the ladder's
-error together stay well inside Vr/8 = 50 mV.
+sample is inside it. At ff_cold one sample reaches 9.24 mV. A copy of the ff_cold deck that also printed every
+sample shows that most of the error is not skew. The latch clock rises 0.117 ns after PH1E at every sample, and the
+sine moves by at most 2.7 mV in that time, but near its peaks, where it barely moves, the comparators still see the
+input 2 to 6 mV away from the held value, and 9.24 mV on sample 15, at +0.393 V. The input pins carry a disturbance
+just after the top-plate switches open, which the comparators latch on. What sets its size, and why that one sample
+is larger, has not been found yet, and the miss stays in ``signoff/pending``. The threshold budget that the skew is
+part of still holds: 4 sigma of offset (17.1 mV in CI), this 9.24 mV and the ladder's error together stay well
+inside Vr/8 = 50 mV.

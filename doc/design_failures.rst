@@ -156,12 +156,13 @@ step. Neither a larger Newton iteration count nor a higher gmin helped. With the
 
 First ramp sample off by a code at ss_cold
 ------------------------------------------
-Once the ramp ran through at ss_cold, its first sample came out as code 3 instead of 2 and the fit error was
-0.94 LSB, while the other 63 codes and every code at tt, ss_hot and ff_cold were exact (``signoff sim`` and CI,
-extracted). Stage 1 had settled 6.1 mV short on that sample, with its output common mode at 0.78 V instead of
-0.6 V. The bias lines were still rising: each carries the gates of seven amplifiers, about 40 pF on VBP and 55 pF
-on VBN, charged from the 20 µA input, and at ss_cold VBN reached its final level only about 0.75 µs after the
-supply. After release of the start-up servo at 150 ns the common-mode loops had driven every output to the
+Once the ramp ran through at ss_cold, its first sample came out as code 3 instead of 2 and the fit error was 0.94
+LSB, while the other 63 codes and every code at tt, ss_hot and ff_cold were exact (``signoff sim`` and CI,
+extracted). Stage 1 had settled 6.1 mV short on that sample, with its output common mode at 0.78 V instead of 0.6
+V. The bias lines were still rising: each carries the gates of seven amplifiers, roughly 40 pF on VBP and 55 pF on
+VBN by gate area, charged from the 20 µA input, and at ss_cold VBN reached its final level only about 0.75 µs after
+the supply. After release of the start-up servo at 150 ns the common-mode loops had driven every output to the
 supply and were still pulling them back when the ramp began at 0.48 µs. The ramp now starts after sixteen periods
-at mid-scale. ``startup`` had loaded the bias lines with stage 7's amplifier alone, which made the bias seven
-times faster than in the converter, so it now carries the gates of the other six amplifiers as MOS capacitors.
+at mid-scale. ``startup`` had loaded the bias lines with stage 7's amplifier alone and reported 0.25 µs at ss_cold.
+It now carries the gates of the other six amplifiers as MOS capacitors and reports 0.65 µs there, and 0.80 µs at
+ss_hot (CI).

@@ -44,8 +44,9 @@ the runs of ``doc/crossings.rst``, on the same netlists.
        entry 12 made hold with the real loads.
      - The clock windows are project rows, measured inside the whole converter (entry 12). ``stage1_threshold``
        runs the whole converter with a full-scale 9 MHz input and measures, for each stage-1 comparator, the
-       input change between the MDAC's sample and the latch edge. At ss_cold the worst of 32 samples was 6.24 mV, inside the plan's 7 mV, and at ff_cold one sample reached
-       9.24 mV with an RMS of 4.40 mV (``make threshold``, ``doc/crossings.rst``). The ff_cold miss is listed in
+       input change between the MDAC's sample and the latch edge. At ss_cold the worst of 32 samples was
+       6.24 mV, inside the plan's 7 mV, and at ff_cold one sample reached 9.24 mV with an RMS of 4.40 mV
+       (``make threshold``, ``doc/crossings.rst``). The ff_cold miss is listed in
        ``signoff/pending``; with 4 sigma of offset it stays well inside the Vr/8 threshold budget.
    * - 3
      - A gain of at most 2 does not stop a reversal. With Cs/Cf = 1.003 and f = 0.9978 the gain is 1.9986 but
@@ -59,13 +60,15 @@ the runs of ``doc/crossings.rst``, on the same netlists.
      - The 200-seed model rows with a block bench per seed, and the whole converter at ss_cold, both near the
        CI time limit.
      - breaks CI
-     - One characterisation deck a sample for the model, and ``minutes = 60`` on ``adc_ramp`` with the
+     - One characterisation deck a sample for the model, and ``minutes = 75`` on ``adc_ramp`` with the
        common-mode loops started settled. Merging the parallel fingers of the extracted netlists
        (``tools/merge_fingers.py``) brought the extracted converter back to the speed of its schematic.
-     - In CI the whole-converter deck, now 85 periods long with sixteen at mid-scale for the
-       start-up, took 40.7 to 45.0 minutes a corner with eight runs sharing eight cores. That is over the plan's
+     - In CI the whole-converter deck, now 85 periods long with sixteen at mid-scale for the start-up, took
+       36.5 to 41.5 minutes a corner with eight runs sharing eight cores (40.7 to 45.0 in the run before). That is over the plan's
        25 minutes but inside the deck's 75-minute time-out. Most of its time is device evaluation (see
-       ``doc/design_failures.rst``). The whole ``.ci/run`` took 53.8 minutes of wall time and 382.6 CPU-minutes. The model, and with it the 200-seed rows, is not built yet.
+       ``doc/design_failures.rst``). The whole ``.ci/run`` took 47.3 minutes of wall time and 308.4
+       CPU-minutes (53.8 and 382.6 in the run before, with the same benches). The model, and with it the
+       200-seed rows, is not built yet.
    * - 5
      - Minimum-length transmission gates passing 0.55 to 0.6 V at ss_cold and 1.08 V are nearly off, which puts
        a pole near stage 7's crossover.
@@ -123,8 +126,9 @@ the runs of ``doc/crossings.rst``, on the same netlists.
        the sources and xschem writes the netlists into ``build/schematic``. The generator, its checks and the
        SPICE cells are gone.
      - Each of the fourteen schematics was exported as a picture with ``tools/schematic_png.sh`` and read. The
-       comparator and the OTA are in ``doc/comparator_schematic.png`` and ``doc/ota_schematic.png``. CI netlists every leaf through xschem,
-       and LVS matches each drawn leaf against that netlist in ``kremono_mdac`` (7 of 7 cells).
+       comparator and the OTA are in ``doc/comparator_schematic.png`` and ``doc/ota_schematic.png``. CI
+       netlists every leaf through xschem, and LVS matches each drawn leaf against that netlist in
+       ``kremono_mdac`` (7 of 7 cells).
    * - 12
      - Inside the whole converter, with every real load, the comparator clocks rose 0.39 to 0.45 ns after the
        early phases fell at ss_cold and only 24 to 74 ps before the driving stage's phase fell. ``clk_timing``
@@ -149,8 +153,8 @@ the runs of ``doc/crossings.rst``, on the same netlists.
      - The Makefile makes a virtual environment under ``build/venv`` and installs pytest there. ``.ci/run``
        installs make and python3-venv through apt where they are missing.
      - ``.ci/run`` in a clean clone, with an empty HOME and a PATH of ``/usr/bin:/usr/local/bin:/bin`` on which
-       the distribution's ``python3`` comes first, ended SIGNOFF OPEN for ``kremono``, with every failure on the pending list, and SIGNOFF PASS for
-       ``kremono_mdac`` and ``kremono_comparator``, with exit status 0.
+       the distribution's ``python3`` comes first, ended SIGNOFF OPEN for ``kremono``, with every failure on
+       the pending list, and SIGNOFF PASS for ``kremono_mdac`` and ``kremono_comparator``, with exit status 0.
    * - 14
      - OTA DC gain 59.2 dB at ss_hot, 60.5 dB at ss_cold and 59.97 dB at ff, 85 °C, 1.08 V, against the plan's
        63 dB. With the outputs at a full-scale residue it fell to 48.8 dB at ss_hot.
@@ -169,12 +173,14 @@ the runs of ``doc/crossings.rst``, on the same netlists.
      - XM12, a PMOS on PHB, holds the source of XM10 at VDD while the switch is on, so XM10 sees at most VIN
        across it. ``bootstrap`` steps its input up to VDD, and the project row ``switch_stress`` holds the worst
        terminal pair of every device at 1.5 V at every corner.
-     - In CI the worst terminal pair was 1.453 V, at ff_cold (schematic). The crossings gave at most 1.487 V, at ff_cold_wcs.
+     - In CI the worst terminal pair was 1.453 V, at ff_cold (schematic). The crossings gave at most 1.487 V,
+       at ff_cold_wcs.
    * - 16
      - Stage 7's dummy load was a whole MDAC, whose amplifier worked into nothing every period, about 9 % of the
        converter's power.
      - minor
      - The dummy is a bare ``mdac_sc``, the switches and capacitors of a stage input without the amplifier, its
        outputs tied to VCM.
-     - The converter drew 4.06 mW at tt in CI, against 3.43 mW for the first cut with its whole-MDAC
-       dummy, because the gain boosters and the wider input pair added more than the dummy's amplifier saved. Stage 7's phase margin with the new load was 82.4° at ss_cold in CI.
+     - The converter drew 4.06 mW at tt in CI, against 3.43 mW for the first cut with its whole-MDAC dummy,
+       because the gain boosters and the wider input pair added more than the dummy's amplifier saved. Stage 7's
+       phase margin with the new load was 82.4° at ss_cold in CI.

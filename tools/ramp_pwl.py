@@ -11,7 +11,7 @@ PERIOD = 50e-9
 EDGE = 1e-9
 LSB = 0.8 / 256
 # Samples at mid-scale before the ramp, while the supply, bias and references settle. In the whole converter
-# the bias lines carry the gates of seven amplifiers, about 40 pF each, and take about 0.75 us to settle at
+# the bias lines carry the gates of seven amplifiers, roughly 40 to 55 pF, and take about 0.75 us to settle at
 # ss_cold; the back-end bench has one amplifier and settles within ten periods.
 WARMUP = {"adc": 16, "backend": 10}
 RISE = 10e-9        # the bench ramps every source up from 0 V, so the operating point is all zeros

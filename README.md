@@ -19,9 +19,9 @@ logic aligns the stage decisions in time and adds them with redundant-sign corre
 Every leaf is an xschem schematic. The last stage is drawn: its switched-capacitor network `mdac_sc`, the
 amplifier's folded-cascode core `ota` with its common-mode feedback `cmfb` and gain boosters `booster_n` and
 `booster_p`, and the comparator, and so is the bias generator that feeds it. Every bench simulates those leaves
-from their extracted layout, the whole converter included. The amplifier boosts both of its cascodes, so it keeps its gain with the outputs at a full-scale residue
-on a 1.08 V supply. The real-number model, the logic's own bench and its flow are still to come (see
-`signoff/pending`).
+from their extracted layout, the whole converter included. The amplifier boosts both of its cascodes, so it keeps
+its gain with the outputs at a full-scale residue on a 1.08 V supply. The real-number model, the logic's own bench
+and its flow are still to come (see `signoff/pending`).
 
 ## Results
 
@@ -120,10 +120,11 @@ ngspice with `d_cosim`, xschem, Magic, netgen, KLayout, Icarus Verilog and the I
     make threshold   # outside CI: the stage-1 threshold run with a full-scale 9 MHz input
     make pictures    # the pictures in doc/ (needs Debian's librsvg2-bin)
 
-`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run took 53.8 minutes of wall
-time on 8 cores and 382.6 minutes of CPU time (the user time that `time` prints), against a ceiling of 400
-CPU-minutes for the whole of CI. The four whole-converter ramps take 41 to 45 minutes each and the 40 back-end
-runs about 3 minutes each, which together are three quarters of it.
+`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run took 47.3 minutes of wall time
+on 8 cores and 308.4 minutes of CPU time (the user time that `time` prints), against a ceiling of 400 CPU-minutes
+for the whole of CI. The run before it, with the same benches and figures, took 53.8 and 382.6 minutes on the same
+machine, so the machine's speed alone moves the CPU time by a fifth. The four whole-converter ramps take 37 to 45
+minutes each and the 40 back-end runs about 3 minutes each, which together are three quarters of it.
 
 There are three configurations. `kremono` holds every locked row, on the whole converter and its blocks, with the
 drawn leaves extracted. `kremono_mdac` and `kremono_comparator` hold the drawn last-stage MDAC and the drawn
@@ -131,16 +132,18 @@ comparator alone: DRC, LVS and their one row each on the extracted layout.
 
 ## Simulation notes
 
-The converter benches start every source from 0 V in the first 10 ns, so the operating point is all zeros, and
-give the supply, bias and references sixteen periods at mid-scale before the ramp. Each bias line carries the
-gates of seven amplifiers, 40 to 55 pF, which the bias generator charges from its 20 µA input, and at ss_cold the
-lines take about 0.75 µs to settle. For the first 150 ns a 1 mS servo
-holds each amplifier's CMFB gate at its settled level, and then carries no current, so the switched-capacitor
-loops run on their own for the whole ramp. `startup` has no servo and shows those loops settling from a supply
-ramp, with stage 7 and its loads in transistors and the gates of the other six amplifiers as MOS capacitors on
-the bias lines. The long decks (`adc_ramp`, `backend`, `startup`) run with looser tolerances and trapezoidal integration,
-which cut their time by about a third; the block benches keep `reltol=1e-4`. `backend` takes its phases from the
-bench, timed as `clkgen` makes them, while `adc_ramp` and `clk_timing` run `clkgen` itself.
+The converter benches start every source from 0 V in the first 10 ns, so the operating point is all zeros, and give
+the supply, bias and references time at mid-scale before the ramp: sixteen periods in `adc_ramp` and ten in
+`backend`, whose bias feeds one amplifier. Each bias line carries the gates of seven amplifiers, roughly 40 to 55
+pF by gate area, which the bias generator charges from its 20 µA input, and at ss_cold the lines take about 0.75 µs
+to settle. For the first 150 ns a 1 mS servo holds each amplifier's CMFB gate at the level that puts its output
+common mode at VCM, and then carries no current, so the switched-capacitor loops run on their own for the whole
+ramp. `startup` has no servo and shows those loops settling from a supply ramp, with stage 7 and its loads in
+transistors and the gates of the other six amplifiers as MOS capacitors on the bias lines. The two long decks
+(`adc_ramp`, `backend`) run with looser tolerances and trapezoidal integration, which cut their time by about a
+third, and `startup` with a looser tolerance and gear integration; the block benches keep `reltol=1e-4`. `backend`
+takes its phases from the bench, timed as `clkgen` makes them, while `adc_ramp` and `clk_timing` run `clkgen`
+itself.
 
 Magic extracts every finger of a drawn transistor as a device of its own, which made the whole converter about
 four times slower than its schematic. The Makefile takes signoff's extraction and merges the parallel fingers of
