@@ -152,7 +152,7 @@ Switch bench stopped at tt with the input at the supply
 ``bootstrap`` was run only at ff_cold for its stress figure until the project row ``switch_stress`` put it at
 every corner. At tt it then stopped 1.05 µs into the run, with the input held at the supply, on a collapsed time
 step. Neither a larger Newton iteration count nor a higher gmin helped. With the step capped at 0.1 ns instead of
-0.2 ns it ran through in 47 s of CPU time.
+0.2 ns it ran through in 47 s of CPU time (schematic, a copy of the ``signoff sim`` run).
 
 First ramp sample off by a code at ss_cold
 ------------------------------------------

@@ -104,7 +104,7 @@ CODE is the sum over the stages of D(i)·2^(7−i), with D(i) = B(i)H + B(i)L, p
 | `benches/` | one ngspice deck per bench; `ramp64.inc` and `backend64.inc` are written by `tools/ramp_pwl.py` |
 | `scripts/` | measurements on the benches' output (best-fit line of the ramp, back-end codes, loop margins) |
 | `tools/` | the ramp writer, the finger merge of the extracted netlists, and the picture makers for `doc/` |
-| `tests/` | unit tests of the scripts, the SFDR measure, the finger merge and the correction logic; `tests/cases/` holds their inputs; `tests/faults/` the planted faults |
+| `tests/` | unit tests of the scripts, the SFDR measure, the finger merge and the correction logic, and checks that the benches' copies of the ramp warm-up and of the amplifier's bias-line devices match their sources; `tests/cases/` holds their inputs; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items; `signoff/records/` the runs kept outside CI |
 | `doc/` | the design review, the design failures met on the way, the crossing runs, and pictures |
 
