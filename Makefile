@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv schematics layouts extracted rtl test ramp check clean pending crossings threshold pictures
+.PHONY: all venv schematics layouts extracted rtl test ramp check clean pending crossings threshold power pictures flow
 
 all: venv schematics layouts extracted rtl
 
@@ -55,6 +55,11 @@ build/rtl/kremono_correct.vvp: rtl/kremono_correct.sv
 
 rtl: build/rtl/kremono_correct.vvp
 
+# correction logic through the kit's ORFS flow ($(FLOW_HOME)), everything under build/flow: final slack at the
+# slow and fast corners and detailed-route violations (the bench flow)
+flow:
+	bash scripts/flow.sh
+
 benches/ramp64.inc: tools/ramp_pwl.py
 	$(PYTHON) tools/ramp_pwl.py adc > $@
 
@@ -93,15 +98,27 @@ threshold: all
 	    grep "^stage1_threshold $$corner:" build/records/stage1_threshold.$$corner.log || echo "stage1_threshold $$corner: no figures"; \
 	done
 
-# pictures for the docs, from the committed sources (needs Debian's librsvg2-bin)
+# Outside CI: the supply power of each block of the whole converter at typical, on a full-scale 9 MHz input
+power: all
+	@mkdir -p build/records
+	signoff sim $(RECORDS) power_blocks --corner tt --samples 0 --out build/records/power_blocks.tt \
+	    > build/records/power_blocks.tt.log 2>&1
+	grep "^power_blocks tt:" build/records/power_blocks.tt.log || { echo "power_blocks tt: no figures"; exit 1; }
 
-pictures: schematics layouts
+# pictures for the docs, from the committed sources (needs Debian's librsvg2-bin), and the datasheet's plots from
+# the bench results of a signoff run (RUNS, its spec folder); matplotlib goes into the venv here only, never in CI
+RUNS := build/signoff/kremono/spec
+
+pictures: venv schematics layouts
 	tools/schematic_png.sh comparator doc/comparator_schematic.png 1800 1200
 	tools/schematic_png.sh ota doc/ota_schematic.png 2000 1000
 	for cell in $(DRAWN); do \
 	    klayout -zz -rd gds=build/layout/$$cell.gds -rd out=doc/layout_$$cell.png -rd width=700 -rd height=700 \
 	        -r tools/layout_png.py || exit 1; \
 	done
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet_plots.py --runs $(RUNS) --out doc
+	$(PYTHON) tools/datasheet_plots.py --runs $(RUNS) --captions
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -40,7 +40,8 @@ Cloadn outn 0 10f
 .save v(vsrc) v(acc) v(outp) v(outn)
 .control
 set num_threads=1
-tran 5p 72n
+* The step cap of 20 ps moved offsets by under 0.07 mV against the 5 ps of the print step and takes a third of the time.
+tran 5p 72n 0 20p
 let last = length(v(acc)) - 1
 let offset_mv = 1e3*v(acc)[last]
 

@@ -166,3 +166,44 @@ supply and were still pulling them back when the ramp began at 0.48 µs. The ram
 at mid-scale. ``startup`` had loaded the bias lines with stage 7's amplifier alone and reported 0.25 µs at ss_cold.
 It now carries the gates of the other six amplifiers as MOS capacitors and reports 0.65 µs there, and 0.80 µs at
 ss_hot (CI).
+
+Threshold search read before the comparators decided
+----------------------------------------------------
+The first threshold deck read the fifteen comparators 1 ns after their clock edge. At ss_cold a comparator whose
+input lies within a millivolt of its trip point takes longer than that to regenerate, so later passes of the
+search found both outputs low and stopped as undecided. The deck now reads each group 3.5 ns after its edge, and
+a pass that still finds a comparator undecided fails the run.
+
+Reference lines kicked by every comparator at once
+--------------------------------------------------
+With all fifteen comparators clocked together, the stage thresholds came out at about +-75 mV instead of +-100 mV
+(one mismatch sample at ss_cold, extracted comparator, the deck run by hand). The taps VTP and VTN of ``refgen`` have no decoupling, and a
+decision kicks them through the reference pairs. In the converter the odd stages decide on LAT1 and the even
+stages on LAT2, half a period apart, so each tap takes the kick of eight comparators and recovers in between. The
+deck now clocks the two groups 23.5 ns apart, and gives the taps the wiring capacitance of the seven stages. The
+thresholds then sit at +-90 mV (odd stages) and +-86 mV (even stages) at tt with no mismatch (``model_fft`` by
+``signoff sim``, extracted comparator). That shift of 10 to 14 mV is real in the converter too. With 4 sigma of
+offset (17 mV) and the worst sampling error of the stage-1 threshold run (9.2 mV) the total stays inside the
+Vr/8 = 50 mV of the plan, and redundancy covers up to Vr/4.
+
+Floating summing nodes in the AC run
+------------------------------------
+An operating point of an MDAC held in amplification has floating summing nodes and no DC feedback, so the
+amplifier's output sat at a rail and the AC run gave no gain. Each stage-1 output now reaches its summing node
+through a 1e12 H inductor in series with a VCM - VCMI level shift. That closes the loop at DC and is open at the
+1 kHz of the AC run. The networks of stages 2 to 7 are measured alone, with their summing nodes held by sources.
+
+Stage 1's fit mixed two mismatch draws
+--------------------------------------
+A first fit took stage 1's capacitor ratio from a bare network and its loop gain from a separate closed-loop copy
+of the stage. With mismatch the two copies have different capacitors, and the difference (about 6e-4 of c at one
+sigma) swamped the loop-gain term of 5e-4 that the fit was after. Stage 1 now takes c and f from its closed-loop
+copy alone: its DAC gain gives c*f, and a second AC run with the outputs shorted gives Cs over the whole
+summing-node capacitance, amplifier input included.
+
+Model bench never reset the logic
+---------------------------------
+The model's driver declared rst_n low and raised it at 1 ns. An initial value makes no edge, so the asynchronous
+reset never acted, valid stayed unknown for the whole run, and a check written as ``if (!valid)`` passed on X.
+The logic bench found it. The driver now pulls rst_n low after time zero and checks ``valid !== 1``. Valid then
+rises one period after the first whole sample, so the driver feeds its first input twice.

@@ -1,5 +1,5 @@
-"""The benches repeat a few numbers that live elsewhere: the warm-up of the ramp writer and the amplifier's
-bias-line devices. These tests hold the copies equal."""
+"""The benches repeat a few things that live elsewhere: the warm-up of the ramp writer, the amplifier's bias-line
+devices and the converter's instance lines. These tests hold the copies equal."""
 
 import re
 import sys
@@ -67,3 +67,30 @@ def test_startup_replica_matches_the_amplifier():
 def test_schematic_reader_fails_on_a_missing_cell():
     with pytest.raises(FileNotFoundError):
         schematic_devices("missing_cell")
+
+
+def instance_lines(text, ground):
+    """The element lines of a netlist with every supply node VDD_* read as VDD and the ground as VSS."""
+    lines = set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        lines.add(" ".join("VDD" if word.startswith("VDD_") else "VSS" if word == ground else word for word in words))
+    return lines
+
+
+def test_power_deck_holds_the_converter():
+    source = (ROOT / "spice" / "kremono.spice").read_text()
+    body = source[source.index(".subckt kremono"):source.index(".ends kremono")]
+    converter = instance_lines(body, "VSS")
+    deck = instance_lines((ROOT / "benches" / "power_blocks.sp").read_text(), "0")
+    assert converter and converter == deck
+
+
+def test_power_deck_check_sees_a_dropped_stage():
+    deck = (ROOT / "benches" / "power_blocks.sp").read_text()
+    dropped = "\n".join(line for line in deck.splitlines() if not line.startswith("xs4 "))
+    source = (ROOT / "spice" / "kremono.spice").read_text()
+    body = source[source.index(".subckt kremono"):source.index(".ends kremono")]
+    assert instance_lines(body, "VSS") != instance_lines(dropped, "0")
