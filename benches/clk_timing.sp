@@ -36,7 +36,8 @@ bcmfb7 0 xadc.xs7.xmdac.xamp.cmc I=(time<150n ? 1m : 0)*(v(xadc.vbn)+(v(xadc.o7p
 .control
 set num_threads=1
 save xadc.ph1 xadc.ph2 xadc.ph1e xadc.ph2e xadc.lat1 xadc.lat2 xadc.ph1b xadc.ph2b vsup#branch sup
-* The step cap of 50 ps moved every window by under 7 ps against 20 ps at ff_cold and halves the run.
+* A step cap of 50 ps instead of 20 ps halves the run and moved the windows by at most 22 ps (the non-overlap
+* at ss_hot, 1.442 against 1.420 ns in CI).
 tran 5p 152n 0 50p
 
 * the third period; the servo on the common-mode loops does not touch the clocks

@@ -168,10 +168,10 @@ let d12 = -0.1
 let d13 = 0.1
 let d14 = -0.1
 let d15 = 0
-let step = 0.016
+let step = 0.024
 
 * Each pass moves every input by step towards its comparator's trip point and halves the step, so three passes
-* place each threshold within 4 mV across +-28 mV. Redundancy hides a threshold error far larger than that, and
+* place each threshold within 6 mV across +-42 mV. Redundancy hides a threshold error far larger than that, and
 * each pass costs a decision of sixteen comparators. The sources are altered in place, which keeps the circuit and
 * its mismatch and saves the re-parse that alterparam and reset cost. Decisions live in each pass's plot, the
 * search in const.

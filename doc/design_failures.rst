@@ -207,3 +207,16 @@ The model's driver declared rst_n low and raised it at 1 ns. An initial value ma
 reset never acted, valid stayed unknown for the whole run, and a check written as ``if (!valid)`` passed on X.
 The logic bench found it. The driver now pulls rst_n low after time zero and checks ``valid !== 1``. Valid then
 rises one period after the first whole sample, so the driver feeds its first input twice.
+
+CI over its time
+----------------
+With the model in, the clean-clone ``.ci/run`` took 105.8 minutes and 530 CPU-minutes on 8 cores (commit
+5c1ccbe), against 60 minutes and 400. Signoff dispatches runs row by row in the order of the limits file, and the
+model's agreement comes after the 400 runs of ``model_lin``, so its 44-minute whole-converter ramp started 59
+minutes in and ran alone at the end. A study of the two long decks' options (reltol, chgtol, xtrtol, tmax, gear,
+KLU, bypass; copies of the decks by hand at ss_cold, tt and ss_hot, with seeds) found none that kept every code
+and every sampled input within 0.1 mV, because the time goes into device evaluation: the PSP model takes 72 % of
+the back-end run. Capping the time step of ``comp_offset`` at 20 ps and of ``clk_timing`` at 50 ps saved about
+20 CPU-minutes. A model sample was cut from 47 s to about 14 s by measuring the networks of stages 2 to 7 alone,
+altering the comparators' inputs in place, three search passes and a looser tolerance where it moved nothing.
+The item stays open; the next step is a shorter whole-converter deck for the agreement.

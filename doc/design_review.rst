@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed twice before any design work, by reading it against the specification and working concrete
 cases through it by hand. The first review found seven faults and the second three more (entries 1 to 10). The
-first cut was then reviewed as built, which found six more (entries 11 to 16). Each entry gives the failing case,
-how bad it is, what was changed, and the test or run that now covers it, with what that run showed.
+first cut was then reviewed as built, which found six more (entries 11 to 16), and the model's characterisation
+found one more in the circuit (entry 17). Each entry gives the failing case, how bad it is, what was changed, and
+the test or run that now covers it, with what that run showed.
 
 "CI" below is the last clean-clone ``.ci/run``. Every bench there simulates the drawn leaves (``mdac_sc``, ``ota``,
 ``cmfb``, ``booster_n``, ``booster_p``, ``comparator``, ``bias``) from their extracted layout and the other leaves
@@ -60,15 +61,16 @@ the runs of ``doc/crossings.rst``, on the same netlists.
      - The 200-seed model rows with a block bench per seed, and the whole converter at ss_cold, both near the
        CI time limit.
      - breaks CI
-     - One characterisation deck a sample for the model, and ``minutes = 75`` on ``adc_ramp`` with the
-       common-mode loops started settled. Merging the parallel fingers of the extracted netlists
-       (``tools/merge_fingers.py``) brought the extracted converter back to the speed of its schematic.
-     - In CI the whole-converter deck, now 85 periods long with sixteen at mid-scale for the start-up, took
-       36.5 to 41.5 minutes a corner with eight runs sharing eight cores (40.7 to 45.0 in the run before). That is over the plan's
-       25 minutes but inside the deck's 75-minute time-out. Most of its time is device evaluation (see
-       ``doc/design_failures.rst``). The whole ``.ci/run`` took 47.3 minutes of wall time and 308.4
-       CPU-minutes (53.8 and 382.6 in the run before, with the same benches). The model, and with it the
-       200-seed rows, is not built yet.
+     - A few small characterisation decks a sample for the model, each of them only the blocks that it
+       measures, with the comparators' search altered in place rather than re-parsed, and ``minutes = 75`` on
+       ``adc_ramp`` with the common-mode loops started settled. Merging the parallel fingers of the extracted
+       netlists (``tools/merge_fingers.py``) brought the extracted converter back to the speed of its schematic.
+     - In CI (commit 5c1ccbe) the whole-converter deck, 85 periods long with sixteen at mid-scale for the
+       start-up, took 40 to 44 minutes a corner with eight runs sharing eight cores. That is over the plan's 25
+       minutes but inside the deck's 75-minute time-out. A model sample took 19 s under that load, against
+       about 14 s alone. The whole ``.ci/run`` took 105.8 minutes of wall time and 530 CPU-minutes, over the 60
+       minutes and 400 CPU-minutes it should stay within: ``agreement``'s 44-minute ramp is dispatched only
+       after every earlier row's runs. It is listed in ``signoff/pending``.
    * - 5
      - Minimum-length transmission gates passing 0.55 to 0.6 V at ss_cold and 1.08 V are nearly off, which puts
        a pole near stage 7's crossover.
@@ -184,3 +186,16 @@ the runs of ``doc/crossings.rst``, on the same netlists.
      - The converter drew 4.06 mW at tt in CI, against 3.43 mW for the first cut with its whole-MDAC dummy,
        because the gain boosters and the wider input pair added more than the dummy's amplifier saved. Stage 7's
        phase margin with the new load was 82.4° at ss_cold in CI.
+   * - 17
+     - The comparators of a stage take their references from ``refgen``'s taps, which have no decoupling. Each
+       decision kicks the taps, so the thresholds sit 7 to 9 mV inside ±Vr/4 for the odd stages and 12 to 14 mV
+       inside for the even stages, which are clocked half a period later.
+     - minor
+     - None in the circuit: redundancy covers a threshold error up to Vr/4. The model finds the thresholds of
+       every seed with the comparators clocked in two groups as in the converter, so it carries the shift, and
+       ``threshold_spread_mv`` prints the worst distance from ±Vr/4 in each run.
+     - In CI the mean thresholds over 400 seeds were +90.9, -92.9, +86.5 and -87.6 mV for stages 1 and 2. The
+       worst distance from ±Vr/4 was 28 mV, which was also the reach of the search then, so the search now
+       reaches ±42 mV; after the change ``signoff sim`` over 16 seeds gave at most 30 mV. With 4 sigma of offset
+       (17 mV) and the worst sampling error of the stage-1 threshold run (9.2 mV), the shift of at most 14 mV keeps
+       the total (40 mV) inside Vr/8.

@@ -20,16 +20,20 @@ Every leaf is an xschem schematic. The last stage is drawn: its switched-capacit
 amplifier's folded-cascode core `ota` with its common-mode feedback `cmfb` and gain boosters `booster_n` and
 `booster_p`, and the comparator, and so is the bias generator that feeds it. Every bench simulates those leaves
 from their extracted layout, the whole converter included. The amplifier boosts both of its cascodes, so it keeps
-its gain with the outputs at a full-scale residue on a 1.08 V supply. The real-number model, the logic's own bench
-and its flow are still to come (see `signoff/pending`).
+its gain with the outputs at a full-scale residue on a 1.08 V supply. A real-number SystemVerilog model of the
+macro carries the records that are too long for the transistors, with its parameters taken from the blocks'
+simulations at the same corner and mismatch sample (`doc/model.rst`). The correction logic has its own bench and
+reset test around the model, and goes through the kit's OpenROAD flow. `doc/datasheet.md` gives every figure, the
+power of each block and the area.
 
 ## Results
 
-Each row is held by `signoff run` in CI. The figures are the worst of the last clean-clone `.ci/run`, over the
-corners and seeds that the row names. "Extracted" means that every drawn leaf in the bench was simulated from its
-extracted layout (capacitance only) and every other leaf from its schematic; "schematic" means that the bench
-holds no drawn leaf. The worst stage gain and DAC step are stage 1's, whose switched-capacitor network
-(`mdac1_sc`) is not drawn yet.
+Each row is held by `signoff run` in CI, and `doc/datasheet.md` gives them all with their margins. The figures
+are the worst of the last clean-clone `.ci/run` (commit 5c1ccbe), over the corners and seeds that the row names.
+"Extracted" means that every drawn leaf in the bench was simulated from its extracted layout (capacitance only)
+and every other leaf from its schematic; "schematic" means that the bench holds no drawn leaf; "model" means the
+real-number model, whose parameters come from extracted-leaf simulations of that corner and seed. The worst stage
+gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`) is not drawn yet.
 
 | Row | Limit | Worst in CI | At | From |
 | --- | --- | --- | --- | --- |
@@ -40,7 +44,7 @@ holds no drawn leaf. The worst stage gain and DAC step are stage 1's, whose swit
 | `backend_reversals` | 0 in 20 seeds, ss_cold and ss_hot | 0 | all 40 runs | extracted |
 | `backend_codes` (missing codes) | 0 in the same seeds | 0 | all 40 runs | extracted |
 | `backend_transitions` | at most 50 mV (Vr/8) | 7.36 mV | ss_cold, seed 17 | extracted |
-| `comparator_offset` (sigma, 30 seeds) | at most 12 mV, every corner | 4.28 mV | ss_hot | extracted |
+| `comparator_offset` (sigma, 30 seeds) | at most 12 mV, every corner | 4.31 mV | ss_hot | extracted |
 | `mdac7_settling` (error at 20 ns) | at most 0.2 % | 0.0223 % | ss_hot | extracted |
 | `mdac7_pm` | at least 60° at ss_cold and ss_hot | 82.4° | ss_cold | extracted |
 | `stability` (least margin, every loop) | at least 60° | 65.6° | ff_cold (a booster loop) | extracted |
@@ -51,33 +55,41 @@ holds no drawn leaf. The worst stage gain and DAC step are stage 1's, whose swit
 | `startup` | at most 2 µs | 0.799 µs | ss_hot | extracted |
 | `mdac1_settling` (stage 1, error at 20 ns) | at most 0.05 % | 0.0415 % | ss_hot | extracted |
 | `ota_gain_fs` (gain at a full-scale residue) | at least 63 dB | 68.3 dB | ss_hot | extracted |
-| `clock_nonoverlap_min`, `_max` | 0.5 to 1.5 ns | 0.639, 1.420 ns | ff_cold, ss_hot | extracted loads |
-| `clock_latch_delay_min`, `_max` | 0.1 to 0.2 ns | 0.116, 0.186 ns | ff_cold, ss_cold | extracted loads |
-| `clock_latch_ahead` | at least 0.2 ns | 0.271 ns | ff_cold | extracted loads |
+| `clock_nonoverlap_min`, `_max` | 0.5 to 1.5 ns | 0.635, 1.442 ns | ff_cold, ss_hot | extracted loads |
+| `clock_latch_delay_min`, `_max` | 0.1 to 0.2 ns | 0.117, 0.190 ns | ff_cold, ss_hot | extracted loads |
+| `clock_latch_ahead` | at least 0.2 ns | 0.278 ns | ff_cold | extracted loads |
 | `switch_stress` (bootstrap) | at most 1.5 V | 1.453 V | ff_cold | schematic |
+| `model_dnl` (200 seeds) | at most 0.5 LSB, ss_cold and ss_hot | 0.250 LSB | ss_hot, seed 26 | model |
+| `model_missing_codes` | 0 in the same seeds | 0 | all 400 runs | model |
+| `model_inl` (end-point fit) | at most 1 LSB in the same seeds | 0.291 LSB | ss_cold, seed 56 | model |
+| `model_reversals` (stretch) | 0 in the same seeds | 0 | all 400 runs | model |
+| `model_sndr` (9 MHz) | at least 46 dB, every corner | 49.10 dB | ss_hot | model |
+| `model_sfdr` (stretch) | at least 60 dB | 64.4 dB | ss_hot | model |
+| `model_agreement` | at most 1 LSB on every ramp sample at tt | 0 LSB | tt | model and extracted |
+| `logic_bench` (failed checks) | 0 | 0 of 8350 samples | Icarus | logic |
+| `logic_reset` (unknown outputs) | 0 | 0 of 115 edges | Icarus | logic |
+| `flow_setup_slow`, `flow_hold_slow` | at least 0 ns, 5 % derate | 13.61, 0.278 ns | slow Liberty | routed logic |
+| `flow_setup_fast`, `flow_hold_fast` | at least 0 ns, 5 % derate | 14.43, 0.118 ns | fast Liberty | routed logic |
+| `flow_violations` | 0 | 0 | detailed route | routed logic |
 | `comparator_offset_drawn` (`kremono_comparator`, 30 seeds) | at most 12 mV at tt | 4.01 mV | tt | extracted |
 | `mdac7_settling_drawn` (`kremono_mdac`) | at most 0.2 % | 0.0223 % | ss_hot | extracted |
 
-Both analog configurations pass DRC and LVS on every drawn leaf, and both end SIGNOFF PASS. `kremono` ends
-SIGNOFF OPEN, because the model rows, the logic bench and the flow rows are not built yet. The two planted faults,
-`stage1_trim_on_cf` (the stage-1 trim moved from Cs to Cf in the schematic) and `mdac_units_swapped` (one Cf unit
-given to Cs in the layout script), are both caught by `dac_step`. `signoff/pending` lists every open item with its
-reason, and CI prints it. Three budgets of the plan are missed and listed there: the comparator's input
-kickback (7.0 to 11.6 mV against 5 mV, from `comp_speed` run by `signoff sim` at the four corners), the early
-phase's lead at ss_hot (0.808 ns against 0.8 ns, from `clk_timing` in CI), and the stage-1 threshold error at
-ff_cold (9.24 mV on one sample against 7 mV, from `make threshold`). The runs outside CI, at the crossings of the
-specification's ranges and with a 9 MHz input, are in `doc/crossings.rst`. The areas below are those that
-`signoff run` reports for the drawn cells of `kremono_mdac` in CI.
+All three configurations end SIGNOFF PASS, and both analog configurations pass DRC and LVS on every drawn leaf.
+The four planted faults are each caught: `stage1_trim_on_cf` (the stage-1 trim moved from Cs to Cf in the
+schematic) and `mdac_units_swapped` (one Cf unit given to Cs in the layout script) by `dac_step`,
+`bootstrap_boost_cap_tenth` (the boost capacitor drawn a tenth of its size, which the model carries into its
+harmonics) by `model_sndr`, and `stage3_one_period_short` (stage 3's digit added a period early in the logic) by
+`logic_bench`. `signoff/pending` lists every open item with its reason, and CI prints it: four budgets of the
+plan (comparator kickback, the early phase's lead at ss_hot, the stage-1 threshold error at ff_cold, and the
+amplifier's current), the clock windows in a settled period, and the time of CI. The runs outside CI, at the
+crossings of the specification's ranges and with a 9 MHz input, are in `doc/crossings.rst`.
 
-| Drawn leaf | Area |
-| --- | --- |
-| `mdac_sc` | 8243 µm² |
-| `bias` | 5478 µm² |
-| `ota` | 3556 µm² |
-| `cmfb` | 762 µm² |
-| `booster_p` | 427 µm² |
-| `comparator` | 348 µm² |
-| `booster_n` | 336 µm² |
+After that CI run one number in a deck changed, and the whole `.ci/run` was not run again: the model's threshold
+search now starts with a 24 mV step instead of 16 mV, because 37 of the 6000 thresholds in CI had met the edge of
+its ±28 mV reach. `signoff sim` after the change, with the same extracted leaves, gave a DNL of at most 0.126 LSB
+and an INL of at most 0.278 LSB over 8 seeds at each of ss_cold and ss_hot, SNDR 49.11 to 49.18 dB at the four
+corners, a largest difference of 0 LSB from the transistors at tt, and no threshold further than 30 mV from its
+ideal.
 
 ## Interface
 
@@ -101,30 +113,38 @@ CODE is the sum over the stages of D(i)·2^(7−i), with D(i) = B(i)H + B(i)L, p
 | `layout/` | a Magic Tcl script for each drawn leaf, which the Makefile runs into `build/layout/` |
 | `spice/` | the levels above the leaves: `amplifier`, `mdac1`, `mdac`, `stage1`, `stage`, `kremono` |
 | `rtl/kremono_correct.sv` | delay alignment and redundant-sign correction, run inside the benches through `d_cosim` and Icarus |
-| `benches/` | one ngspice deck per bench; `ramp64.inc` and `backend64.inc` are written by `tools/ramp_pwl.py` |
-| `scripts/` | measurements on the benches' output (best-fit line of the ramp, back-end codes, loop margins) |
-| `tools/` | the ramp writer, the finger merge of the extracted netlists, and the picture makers for `doc/` |
-| `tests/` | unit tests of the scripts, the SFDR measure, the finger merge and the correction logic, and checks that the benches' copies of the ramp warm-up and of the amplifier's bias-line devices match their sources; `tests/cases/` holds their inputs; `tests/faults/` the planted faults |
+| `model/` | the real-number model `kremono_model.sv`, its driver `model_bench.sv`, and the instance that the benches include |
+| `flow/kremono_correct/` | the ORFS configuration and constraints of the correction logic |
+| `benches/` | one ngspice deck per bench, the model's characterisation decks (`model_*.sp`, `model_*.ctl`), and the logic benches in SystemVerilog; `ramp64.inc` and `backend64.inc` are written by `tools/ramp_pwl.py` |
+| `scripts/` | measurements on the benches' output (best-fit line of the ramp, back-end codes, loop margins), the model's characterisation and command benches, the logic bench and the flow |
+| `tools/` | the ramp writer, the finger merge of the extracted netlists, the area estimate, and the picture makers for `doc/` |
+| `tests/` | unit tests of the scripts and measurements, the finger merge, the correction logic and the area estimate, and checks that the benches' copies of the ramp warm-up, of the amplifier's bias-line devices and of the converter's instances match their sources; `tests/cases/` holds their inputs; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items; `signoff/records/` the runs kept outside CI |
-| `doc/` | the design review, the design failures met on the way, the crossing runs, and pictures |
+| `doc/` | the datasheet, the model, the design review, the design failures met on the way, the crossing runs, and pictures |
 
 ## Use
 
 The project needs the `signoff` command, which judges every row of the specification. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. It also needs
-ngspice with `d_cosim`, xschem, Magic, netgen, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
+ngspice with `d_cosim`, xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD and Yosys, the OpenROAD flow
+scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`.
 
     make ramp        # the whole converter at typical, printing its codes and figures
     make check       # build from source, unit tests, signoff run on each configuration, then the open items
     make crossings   # outside CI: each block's shortest bench at the crossings of the specification's ranges
     make threshold   # outside CI: the stage-1 threshold run with a full-scale 9 MHz input
-    make pictures    # the pictures in doc/ (needs Debian's librsvg2-bin)
+    make power       # outside CI: the supply power of each block at typical
+    make flow        # the correction logic through the OpenROAD flow, as the flow bench runs it
+    make pictures    # the pictures in doc/, the plots from a signoff run's results (RUNS=...); needs librsvg2-bin
 
-`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run took 47.3 minutes of wall time
-on 8 cores and 308.4 minutes of CPU time (the user time that `time` prints), against a ceiling of 400 CPU-minutes
-for the whole of CI. The run before it, with the same benches and figures, took 53.8 and 382.6 minutes on the same
-machine, so the machine's speed alone moves the CPU time by a fifth. The four whole-converter ramps take 37 to 45
-minutes each and the 40 back-end runs about 3 minutes each, which together are three quarters of it.
+`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit 5c1ccbe) took 105.8
+minutes of wall time on 8 cores and 530 minutes of CPU time (the user time that `time` prints). Both are over
+the 60 minutes and 400 CPU-minutes that CI should stay within, and `signoff/pending` lists it. The five
+whole-converter ramps (four in `adc_ramp`, one in `agreement`) took 210 CPU-minutes, the 40 back-end runs 120,
+and the 400 runs of `model_lin`, each of which characterises its own blocks, 129. Signoff dispatches the runs
+row by row, so `agreement`'s 44-minute ramp started only 59 minutes into the checks, after every `model_lin` run,
+and ran on while the other cores stood idle. For its last 43 minutes the checks of the change described above
+ran beside it on the same machine. The run before, without the model, took 47.3 and 308.4 minutes.
 
 There are three configurations. `kremono` holds every locked row, on the whole converter and its blocks, with the
 drawn leaves extracted. `kremono_mdac` and `kremono_comparator` hold the drawn last-stage MDAC and the drawn
