@@ -197,7 +197,8 @@ Stage 1's fit mixed two mismatch draws
 --------------------------------------
 A first fit took stage 1's capacitor ratio from a bare network and its loop gain from a separate closed-loop copy
 of the stage. With mismatch the two copies have different capacitors, and the difference (about 6e-4 of c at one
-sigma) swamped the loop-gain term of 5e-4 that the fit was after. Stage 1 now takes c and f from its closed-loop
+sigma, from the plan's 4 sigma of 0.25 %) swamped the loop-gain term of 5e-4 (the AC run at ss_cold, extracted
+amplifier) that the fit was after. Stage 1 now takes c and f from its closed-loop
 copy alone: its DAC gain gives c*f, and a second AC run with the outputs shorted gives Cs over the whole
 summing-node capacitance, amplifier input included.
 
@@ -219,4 +220,12 @@ and every sampled input within 0.1 mV, because the time goes into device evaluat
 the back-end run. Capping the time step of ``comp_offset`` at 20 ps and of ``clk_timing`` at 50 ps saved about
 20 CPU-minutes. A model sample was cut from 47 s to about 14 s by measuring the networks of stages 2 to 7 alone,
 altering the comparators' inputs in place, three search passes and a looser tolerance where it moved nothing.
-The item stays open; the next step is a shorter whole-converter deck for the agreement.
+A model sample's time was measured with its decks run one at a time by hand at ss_hot. The item stays open; the
+next step is a shorter whole-converter deck for the agreement.
+
+Power deck stopped in the clock generator
+-----------------------------------------
+``power_blocks``, the whole converter with each block on its own supply node, first ran with the trapezoidal
+integration and tolerances of ``adc_ramp``. At tt it stopped 0.68 µs in on a collapsed time step at a node of
+``clkgen`` (``make power``). With gear integration and ``reltol=1e-3``, as in ``clk_timing``, it ran through,
+and its blocks added up to 4.04 mW against the 4.06 mW of ``adc_ramp`` in CI.

@@ -67,10 +67,11 @@ the runs of ``doc/crossings.rst``, on the same netlists.
        netlists (``tools/merge_fingers.py``) brought the extracted converter back to the speed of its schematic.
      - In CI (commit 5c1ccbe) the whole-converter deck, 85 periods long with sixteen at mid-scale for the
        start-up, took 40 to 44 minutes a corner with eight runs sharing eight cores. That is over the plan's 25
-       minutes but inside the deck's 75-minute time-out. A model sample took 19 s under that load, against
-       about 14 s alone. The whole ``.ci/run`` took 105.8 minutes of wall time and 530 CPU-minutes, over the 60
-       minutes and 400 CPU-minutes it should stay within: ``agreement``'s 44-minute ramp is dispatched only
-       after every earlier row's runs. It is listed in ``signoff/pending``.
+       minutes but inside the deck's 75-minute time-out. A model sample took 19 s under that load, against about
+       14 s with its decks run one at a time by hand at ss_hot. The whole ``.ci/run`` took 105.8 minutes of wall
+       time and 530 CPU-minutes, over the 60 minutes and 400 CPU-minutes it should stay within:
+       ``agreement``'s 44-minute ramp is dispatched only after every earlier row's runs. It is listed in
+       ``signoff/pending``.
    * - 5
      - Minimum-length transmission gates passing 0.55 to 0.6 V at ss_cold and 1.08 V are nearly off, which puts
        a pole near stage 7's crossover.

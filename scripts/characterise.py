@@ -56,26 +56,32 @@ def figures_of(text, names):
     return found
 
 
-def run_deck(name, workdir):
-    """Run benches/model_NAME.sp after the corner's header and the cells; its figures, or an error."""
+def run_ngspice(workdir, name, title, body):
+    """Run BODY after the corner's header and the cells as workdir/NAME.sp; ngspice's output, or an error.
+    A line that starts with Error, or a comparator left undecided, fails the run."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise CharacterisationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    top = Path(workdir) / f"model_{name}.sp"
-    lines = [f"Kremono model characterisation: {name}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [f".include {ROOT / 'benches' / part}" for part in DECKS[name]] + [".end"]
-    top.write_text("\n".join(lines) + "\n")
-    log = Path(workdir) / f"model_{name}.log"
+    top = Path(workdir) / f"{name}.sp"
+    top.write_text("\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n")
+    log = Path(workdir) / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", str(top)], cwd=workdir, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise CharacterisationError(f"ngspice stopped on {top.name} (exit {done.returncode}), see {log}")
     for line in (done.stdout + done.stderr).splitlines():
         if line.startswith("Error") or line.startswith("undecided"):
-            raise CharacterisationError(f"{top.name}: {line.strip()}")
-    return figures_of(done.stdout, EXPECTED[name])
+            raise CharacterisationError(f"{top.name}: {line.strip()}, see {log}")
+    return done.stdout
+
+
+def run_deck(name, workdir):
+    """Run benches/model_NAME.sp after the corner's header and the cells; its figures, or an error."""
+    body = [f".include {ROOT / level}" for level in LEVELS]
+    body += [f".include {ROOT / 'benches' / part}" for part in DECKS[name]] + [".end"]
+    output = run_ngspice(workdir, f"model_{name}", f"Kremono model characterisation: {name}", body)
+    return figures_of(output, EXPECTED[name])
 
 
 def stage_parameters(figures):

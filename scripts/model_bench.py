@@ -86,15 +86,7 @@ def transistor_ramp(workdir):
         if include:
             line = f".include {(ROOT / 'benches' / include[1]).resolve()}"
         body.append(line.replace("$ROOT", str(ROOT)))
-    top = workdir / "adc_ramp.sp"
-    top.write_text("\n".join(["Kremono whole converter for the model agreement",
-                              f".include {os.environ['SIGNOFF_HEADER']}",
-                              f".include {os.environ['SIGNOFF_NETLIST']}"] + body) + "\n")
-    log = workdir / "adc_ramp.log"
-    done = subprocess.run(["ngspice", "-b", str(top)], cwd=workdir, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise characterise.CharacterisationError(f"the transistor ramp failed, see {log}")
+    characterise.run_ngspice(workdir, "adc_ramp", "Kremono whole converter for the model agreement", body)
     return samples.read(workdir / "ramp_samples.txt", 64)
 
 
