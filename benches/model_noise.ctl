@@ -5,6 +5,6 @@ set num_threads=1
 * sampled noise of the switched network is not in it.
 noise v(o1p,o1n) vrefp dec 10 1k 10g
 echo "noise_out_1 = $&onoise_total"
-noise v(o2p,o2n) vrefp dec 10 1k 10g
+noise v(o2ap,o2an) vrefp dec 10 1k 10g
 echo "noise_out_2 = $&onoise_total"
 .endc

@@ -23,16 +23,17 @@ rinp inps inp 100
 vinn inns 0 {vcm-vr/2}
 rinn inns inn 100
 
-* Sampling up to 13 ns, its early phase ending at 12.5 ns, amplification from 14 ns to the end. The next stage
-* samples until 23.2 ns into amplification, as clkgen times PH2E in the converter.
-vphs phss 0 pwl(0 {vdd} 12.7n {vdd} 13n 0)
-vphsb phsbs 0 pwl(0 0 12.7n 0 13n {vdd})
-vphse phses 0 pwl(0 {vdd} 12.2n {vdd} 12.5n 0)
-vphseb phsebs 0 pwl(0 0 12.2n 0 12.5n {vdd})
-vpha phas 0 pwl(0 0 14n 0 14.3n {vdd})
-vphab phabs 0 pwl(0 {vdd} 14n {vdd} 14.3n 0)
-vselp selps 0 pwl(0 0 14.2n 0 14.5n {vdd})
-vselpb selpbs 0 pwl(0 {vdd} 14.2n {vdd} 14.5n 0)
+* Sampling up to 5 ns, its early phase ending at 4.5 ns, amplification from 6 ns to the end. The next stage
+* samples until 23.2 ns into amplification, as clkgen times PH2E in the converter. The operating point is the
+* sampling phase at rest, so the run starts only 1 ns before the servo lets go.
+vphs phss 0 pwl(0 {vdd} 4.7n {vdd} 5n 0)
+vphsb phsbs 0 pwl(0 0 4.7n 0 5n {vdd})
+vphse phses 0 pwl(0 {vdd} 4.2n {vdd} 4.5n 0)
+vphseb phsebs 0 pwl(0 0 4.2n 0 4.5n {vdd})
+vpha phas 0 pwl(0 0 6n 0 6.3n {vdd})
+vphab phabs 0 pwl(0 {vdd} 6n {vdd} 6.3n 0)
+vselp selps 0 pwl(0 0 6.2n 0 6.5n {vdd})
+vselpb selpbs 0 pwl(0 {vdd} 6.2n {vdd} 6.5n 0)
 rphs phss phs 50
 rphsb phsbs phsb 50
 rphse phses phse 50
@@ -61,21 +62,23 @@ xw7p o7p 0 cparasitic C=10f
 xw7n o7n 0 cparasitic C=10f
 
 * CMFB starts settled: a 1 mS servo on each CMFB gate lets go 5 ns before amplification
-bcm1 0 x1.xamp.cmc i=(time<9n ? 1m : 0)*(v(vbn)+(v(o1p)+v(o1n))/2-v(vcm)-v(x1.xamp.cmc))
-bcm7 0 x7.xamp.cmc i=(time<9n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcm)-v(x7.xamp.cmc))
+bcm1 0 x1.xamp.cmc i=(time<1n ? 1m : 0)*(v(vbn)+(v(o1p)+v(o1n))/2-v(vcm)-v(x1.xamp.cmc))
+bcm7 0 x7.xamp.cmc i=(time<1n ? 1m : 0)*(v(vbn)+(v(o7p)+v(o7n))/2-v(vcm)-v(x7.xamp.cmc))
 
-* A tolerance of 1e-3 moved both errors by under 1e-6 against 1e-4 and saves a third of the run.
-.option method=gear reltol=1e-3
+* A tolerance of 1e-3 moved both errors by under 1e-6 against 1e-4 and saves a third of the run. The operating
+* point goes straight to gmin stepping: the direct Newton iteration failed in all 17 runs at ss_cold, ss_hot and
+* tt, and spends 100 iterations on each failure.
+.option method=gear reltol=1e-3 noopiter
 .control
 set num_threads=1
 save o1p o1n o7p o7n
-tran 0.1n 52n 0 0.25n
+tran 0.1n 44n 0 0.25n
 let out1 = v(o1p)-v(o1n)
 let out7 = v(o7p)-v(o7n)
-meas tran v1_sample find out1 at=37.35n
-meas tran v1_final find out1 at=52n
-meas tran v7_sample find out7 at=37.35n
-meas tran v7_final find out7 at=52n
+meas tran v1_sample find out1 at=29.35n
+meas tran v1_final find out1 at=44n
+meas tran v7_sample find out7 at=29.35n
+meas tran v7_final find out7 at=44n
 let settle_1 = 1 - v1_sample/v1_final
 let settle_7 = 1 - v7_sample/v7_final
 echo "settle_1 = $&settle_1"

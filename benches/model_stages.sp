@@ -38,44 +38,50 @@ x1 s1sp s1sn s1fp s1fn o1p o1n vrp vrn vcmi vcm hi lo lo hi lo hi lo hi lo hi hi
 xl1 o1p o1n x1.sump x1.sumn x1.xamp.cmc vcm vcmi vbn dcloop
 cshort o1p o1n 1e-18
 
-* The seven switched-capacitor networks alone, summing nodes held on VCMI and outputs on VCM by sources that
-* carry the AC runs. The summing-node current with the references driven, against the one with the outputs driven,
+* The seven switched-capacitor networks alone, summing nodes held on VCMI and outputs on VCM by sources whose
+* currents are read. The summing-node current with the references driven, against the one with the outputs driven,
 * is the charge ratio c = Cs/Cf with every parasitic of the drawn network; with the summing nodes driven it is
-* their whole capacitance, and the Cf current alone gives Cf.
+* their whole capacitance, and the Cf current alone gives Cf. The outputs and the summing nodes are driven through
+* the gains of eodp to esdn, which an AC run can change between its points (an AC magnitude cannot).
+vdrive drive 0 dc 0 ac 0.5
+eodp odp vcm drive 0 0
+eodn odn vcm drive 0 0
+esdp sdp vcmi drive 0 0
+esdn sdn vcmi drive 0 0
 xfsp vcm n1sp n1fp lo hi vdd 0 bootstrap
 xfsn vcm n1sn n1fn lo hi vdd 0 bootstrap
 xsc1 n1sp n1sn n1fp n1fn o1fp o1fn s1p s1n vrp vrn vcmi hi lo lo hi lo hi lo hi hi lo vdd 0 mdac1_sc
-vs1p s1p vcmi dc 0 ac 0
-vs1n s1n vcmi dc 0 ac 0
-vo1p o1fp vcm dc 0 ac 0
-vo1n o1fn vcm dc 0 ac 0
+vs1p s1p sdp dc 0
+vs1n s1n sdn dc 0
+vo1p o1fp odp dc 0
+vo1n o1fn odn dc 0
 xsc2 vcm vcm o2p o2n s2p s2n vrp vrn vcmi hi lo lo hi lo hi lo hi lo hi hi lo vdd 0 mdac_sc
-vs2p s2p vcmi dc 0 ac 0
-vs2n s2n vcmi dc 0 ac 0
-vo2p o2p vcm dc 0 ac 0
-vo2n o2n vcm dc 0 ac 0
+vs2p s2p sdp dc 0
+vs2n s2n sdn dc 0
+vo2p o2p odp dc 0
+vo2n o2n odn dc 0
 xsc3 vcm vcm o3p o3n s3p s3n vrp vrn vcmi hi lo lo hi lo hi lo hi lo hi hi lo vdd 0 mdac_sc
-vs3p s3p vcmi dc 0 ac 0
-vs3n s3n vcmi dc 0 ac 0
-vo3p o3p vcm dc 0 ac 0
-vo3n o3n vcm dc 0 ac 0
+vs3p s3p sdp dc 0
+vs3n s3n sdn dc 0
+vo3p o3p odp dc 0
+vo3n o3n odn dc 0
 xsc4 vcm vcm o4p o4n s4p s4n vrp vrn vcmi hi lo lo hi lo hi lo hi lo hi hi lo vdd 0 mdac_sc
-vs4p s4p vcmi dc 0 ac 0
-vs4n s4n vcmi dc 0 ac 0
-vo4p o4p vcm dc 0 ac 0
-vo4n o4n vcm dc 0 ac 0
+vs4p s4p sdp dc 0
+vs4n s4n sdn dc 0
+vo4p o4p odp dc 0
+vo4n o4n odn dc 0
 xsc5 vcm vcm o5p o5n s5p s5n vrp vrn vcmi hi lo lo hi lo hi lo hi lo hi hi lo vdd 0 mdac_sc
-vs5p s5p vcmi dc 0 ac 0
-vs5n s5n vcmi dc 0 ac 0
-vo5p o5p vcm dc 0 ac 0
-vo5n o5n vcm dc 0 ac 0
+vs5p s5p sdp dc 0
+vs5n s5n sdn dc 0
+vo5p o5p odp dc 0
+vo5n o5n odn dc 0
 xsc6 vcm vcm o6p o6n s6p s6n vrp vrn vcmi hi lo lo hi lo hi lo hi lo hi hi lo vdd 0 mdac_sc
-vs6p s6p vcmi dc 0 ac 0
-vs6n s6n vcmi dc 0 ac 0
-vo6p o6p vcm dc 0 ac 0
-vo6n o6n vcm dc 0 ac 0
+vs6p s6p sdp dc 0
+vs6n s6n sdn dc 0
+vo6p o6p odp dc 0
+vo6n o6n odn dc 0
 xsc7 vcm vcm o7p o7n s7p s7n vrp vrn vcmi hi lo lo hi lo hi lo hi lo hi hi lo vdd 0 mdac_sc
-vs7p s7p vcmi dc 0 ac 0
-vs7n s7n vcmi dc 0 ac 0
-vo7p o7p vcm dc 0 ac 0
-vo7n o7n vcm dc 0 ac 0
+vs7p s7p sdp dc 0
+vs7n s7n sdn dc 0
+vo7p o7p odp dc 0
+vo7n o7n odn dc 0

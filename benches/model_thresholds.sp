@@ -148,8 +148,10 @@ xk15 ip15 in15 vcm vcm lat2 q15 qb15 vdd 0 comparator
 cq15 q15 0 10f
 cqb15 qb15 0 10f
 
-* A tolerance of 1e-3 moved no threshold against 1e-4 and saves a third of the run.
-.option method=gear reltol=1e-3
+* A tolerance of 1e-3 moved no threshold against 1e-4 and saves a third of the run. Each pass's operating point
+* goes straight to gmin stepping: the direct Newton iteration failed in 43 of 51 passes of 17 runs at ss_cold,
+* ss_hot and tt, and spends 100 iterations on each failure.
+.option method=gear reltol=1e-3 noopiter
 .control
 set num_threads=1
 save q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8 q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14 q15 qb15 vdd

@@ -36,12 +36,12 @@ with the drawn leaves extracted. ``scripts/characterise.py`` runs the decks belo
      - How it is read
    * - c(1), f(1)
      - ``model_stages.sp`` with ``model_gain.ctl``: stage 1 held in amplification, its loop closed at DC by a
-       1e12 H inductor, two AC runs at 1 kHz
+       1e12 H inductor, two points of one AC run at 1 kHz
      - The DAC gain is −c/(1 + Ctotal/(Cf·A)). With the outputs shorted, the summing nodes take Cs/Ctotal of the
        references. Both together give c and f exactly, and the amplifier's gain A and input capacitance.
    * - c(2..7), f(2..7)
-     - the same deck: the networks of stages 2 to 7 alone, summing nodes and outputs held by sources, three AC
-       runs
+     - the same deck and run: the networks of stages 2 to 7 alone, summing nodes and outputs held by sources,
+       three of its points
      - c is the summing-node charge with the references driven over the one with the outputs driven. f uses
        beta = Cf/(network + amplifier input) and stage 1's A.
    * - th_high, th_low, th_extra
@@ -56,12 +56,29 @@ with the drawn leaves extracted. ``scripts/characterise.py`` runs the decks belo
      - ``model_switch.sp``: both bootstrapped switches sample a full-scale sine at 8.75 MHz, 16 samples
      - from the second and third harmonics of the samples (model_fft only)
    * - noise_rms
-     - ``model_stages.sp`` with ``model_noise.ctl``: ``.noise`` at the outputs of stages 1 and 2
+     - ``model_stages.sp`` and ``model_noise_stage2.sp`` with ``model_noise.ctl``: ``.noise`` at the outputs of
+       stage 1 and of stage 2, each in closed loop in its amplification phase
      - referred to the input through the stage gains, plus stage 1's sampled kT/C. This is an estimate, since
-       ngspice has no periodic noise analysis (model_fft only)
+       ngspice has no periodic noise analysis (model_fft only). Until commit 3648447 stage 2's noise was read at
+       its network's held outputs, so it was always zero; with it, SNDR fell by about 0.09 dB (49.07 dB at tt and
+       49.02 dB at ss_hot by ``signoff sim``, extracted leaves)
 
 The linearity and agreement benches leave out the switch and the noise. A ramp that changes by 1/16 LSB a sample
 meets no tracking error, and a noisy histogram would fill a missing code.
+
+The AC run of ``model_gain.ctl`` finds its operating point once and stops after each of its four points, 1 mHz
+apart, so that the circuit can change before it resumes. The drives change through the gains of controlled sources,
+because ngspice reads an altered AC magnitude only when an analysis starts. The threshold and settling decks start
+their operating points with gmin stepping (``noopiter``), and the settling deck starts 1 ns before its servo lets
+go, since the operating point is already the sampling phase at rest.
+
+A ``model_lin`` run at ss_cold, sample 1, takes 6 to 8 s on our shared eight-core machine: about 1.0 s for the
+stages deck, 2.7 s for the thresholds, 2.3 s for the settling and 0.7 s for Python, Icarus and the model
+(``scripts/model_bench.py model_lin`` on that sample's signoff header and cells, with the drawn leaves extracted and
+``mdac1_sc``, ``refgen``, ``bootstrap`` and ``decap_vr`` from their schematics). About 3 s of it is ngspice reading
+the kit's mismatch models for every transistor. One circuit for all three decks would not save it, since that time
+grows faster than the number of transistors, and every analysis would then evaluate every transistor. It would
+also give each sample other mismatch draws.
 
 Three approximations are known. The fit for stages 2 to 7 leaves out the amplifier's own input-to-output
 coupling, which puts their DAC step about 3.6e-4 above the transistor bench's (0.99416 against 0.99380 at
@@ -88,7 +105,8 @@ Benches
        every corner
      - ``sndr_db``, ``sfdr_db``
    * - ``agreement``
-     - the whole converter's 64-sample ramp of ``adc_ramp`` on transistors, then the model on the inputs that the
+     - the whole converter's 64-sample ramp of ``adc_ramp`` on transistors, run as four decks of sixteen
+       consecutive samples side by side, each with the deck's own start, then the model on the inputs that the
        transistors sampled; tt
      - ``max_diff_lsb``
    * - ``logic``

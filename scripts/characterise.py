@@ -16,7 +16,7 @@ STAGE1_SAMPLING_F = 1.2e-12
 # each part is the circuit it simulates and the runs it makes
 DECKS = {
     "stages": ("model_stages.sp", "model_gain.ctl"),
-    "noise": ("model_stages.sp", "model_noise.ctl"),
+    "noise": ("model_stages.sp", "model_noise_stage2.sp", "model_noise.ctl"),
     "thresholds": ("model_thresholds.sp",),
     "settling": ("model_settling.sp",),
     "switch": ("model_switch.sp",),
@@ -118,6 +118,8 @@ def switch_harmonics(fundamental, second, third):
 def input_noise(noise_out_1, noise_out_2, gain_1, gain_2, temperature_c):
     """Input-referred noise: stage 1's and stage 2's amplification noise from .noise, referred back through the
     gains, and stage 1's sampled kT/C on both sides."""
+    if not noise_out_1 > 0 or not noise_out_2 > 0:
+        raise CharacterisationError(f"a stage shows no amplifier noise: {noise_out_1}, {noise_out_2} V rms")
     sampled = 2 * BOLTZMANN * (temperature_c + 273.15) / STAGE1_SAMPLING_F
     return math.sqrt(sampled + (noise_out_1 / gain_1) ** 2 + (noise_out_2 / (gain_1 * gain_2)) ** 2)
 

@@ -6,15 +6,20 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import characterise  # noqa: E402
 import converter_figures  # noqa: E402
 import model_run  # noqa: E402
+import ramp_pwl  # noqa: E402
 import samples  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+# The agreement's transistor ramp runs as segments of consecutive samples side by side, each from its own start.
+SEGMENTS = 4
 LSB = 0.8 / 256
 # dense ramp for the static transfer: 1/16 LSB steps from 8 LSB below to 8 LSB above the full scale
 RAMP_STEP = LSB / 16
@@ -77,17 +82,56 @@ def model_fft():
         print(f"{name} = {value:.3f}")
 
 
+def ramp_segments(text, segments):
+    """The adc_ramp deck as one deck per segment: the body of each, and the input levels it steps through."""
+    lines = text.splitlines()[1:]
+    include = [index for index, line in enumerate(lines) if re.fullmatch(r"\.include\s+ramp64\.inc\s*", line)]
+    counts = [index for index, line in enumerate(lines) if re.fullmatch(r"\.csparam warmup=(\d+) samples=64\s*", line)]
+    if len(include) != 1 or len(counts) != 1:
+        raise characterise.CharacterisationError("adc_ramp.sp needs one '.include ramp64.inc' and one "
+                                                 "'.csparam warmup=N samples=64' line")
+    warmup = int(re.search(r"warmup=(\d+)", lines[counts[0]])[1])
+    if warmup != ramp_pwl.WARMUP["adc"]:
+        raise characterise.CharacterisationError(f"adc_ramp.sp waits {warmup} periods, ramp64.inc {ramp_pwl.WARMUP['adc']}")
+    levels = ramp_pwl.adc_levels()
+    size = len(levels) // segments
+    if size * segments != len(levels):
+        raise characterise.CharacterisationError(f"{len(levels)} samples do not split into {segments} segments")
+    decks = []
+    for first in range(0, len(levels), size):
+        part = levels[first:first + size]
+        sources = [ramp_pwl.pwl(name, node, sign, part, warmup)
+                   for name, node, sign in (("vsrcp", "srcp", 1), ("vsrcn", "srcn", -1))]
+        body = []
+        for index, line in enumerate(lines):
+            if index == include[0]:
+                body += sources
+                continue
+            if index == counts[0]:
+                line = f".csparam warmup={warmup} samples={size}"
+            match = re.match(r"^\.include\s+(\S+)", line)
+            if match:
+                line = f".include {(ROOT / 'benches' / match[1]).resolve()}"
+            body.append(line.replace("$ROOT", str(ROOT)))
+        decks.append((body, part))
+    return decks
+
+
 def transistor_ramp(workdir):
-    """The adc_ramp deck through the corner's header and the cells; its 64 sampled inputs and codes."""
-    deck = (ROOT / "benches" / "adc_ramp.sp").read_text().splitlines()[1:]
-    body = []
-    for line in deck:
-        include = re.match(r"^\.include\s+(\S+)", line)
-        if include:
-            line = f".include {(ROOT / 'benches' / include[1]).resolve()}"
-        body.append(line.replace("$ROOT", str(ROOT)))
-    characterise.run_ngspice(workdir, "adc_ramp", "Kremono whole converter for the model agreement", body)
-    return samples.read(workdir / "ramp_samples.txt", 64)
+    """The adc_ramp deck through the corner's header and the cells, in segments run side by side; its 64 sampled
+    inputs and codes."""
+    decks = ramp_segments((ROOT / "benches" / "adc_ramp.sp").read_text(), SEGMENTS)
+    folders = [Path(workdir) / f"ramp_segment_{index}" for index in range(len(decks))]
+
+    def run(index):
+        folders[index].mkdir(exist_ok=True)
+        characterise.run_ngspice(folders[index], "adc_ramp", f"Kremono whole converter for the model agreement, "
+                                 f"segment {index + 1} of {len(decks)}", decks[index][0])
+        return samples.read(folders[index] / "ramp_samples.txt", len(decks[index][1]))
+
+    with ThreadPoolExecutor(len(decks)) as pool:
+        parts = list(pool.map(run, range(len(decks))))
+    return [sample for part in parts for sample in part]
 
 
 def agreement():

@@ -11,9 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import ramp_pwl  # noqa: E402
 
-# deck, warm-up key, periods from a sample to its code
-RAMP_DECKS = [("adc_ramp.sp", "adc", 5), ("backend.sp", "backend", 2)]
-
 # startup replica: the amplifier devices it stands for, as (cell, device, copies per amplifier)
 REPLICAS = {
     "xlp1": [("ota", "M1", 1)],
@@ -34,7 +31,8 @@ def schematic_devices(cell):
     return {name: (model, w, l, ng) for name, w, l, ng, model in found}
 
 
-@pytest.mark.parametrize("deck, key, latency", RAMP_DECKS)
+# deck, warm-up key, periods from a sample to its code
+@pytest.mark.parametrize("deck, key, latency", [("backend.sp", "backend", 2)])
 def test_ramp_deck_reads_after_the_warmup(deck, key, latency):
     text = (ROOT / "benches" / deck).read_text()
     sample = re.search(r"let tsample = \(k \+ (\d+)\) \* 50n", text)
@@ -45,6 +43,16 @@ def test_ramp_deck_reads_after_the_warmup(deck, key, latency):
     assert int(sample.group(1)) == warmup
     assert int(code.group(1)) == warmup + latency
     assert float(stop.group(1)) >= (warmup + latency + 63) * 50 + 25
+
+
+def test_adc_ramp_reads_after_the_warmup():
+    text = (ROOT / "benches" / "adc_ramp.sp").read_text()
+    counts = re.findall(r"^\.csparam warmup=(\d+) samples=(\d+)$", text, re.M)
+    assert counts == [(str(ramp_pwl.WARMUP["adc"]), "64")]
+    assert "let tsample = (k + warmup) * 50n + 24n" in text
+    assert "let tcode = (k + warmup + 5) * 50n + 25n" in text
+    # the last code leaves the logic 25 ns after edge warmup + samples + 4
+    assert "let tstop = (warmup + samples + 4) * 50n + 30n" in text
 
 
 def test_ramp_include_matches_the_writer():

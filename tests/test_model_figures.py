@@ -187,6 +187,12 @@ def test_input_noise_adds_in_power():
     assert noise == pytest.approx(math.sqrt(sampled + 1e-8 + 1e-8), rel=1e-9)
 
 
+def test_a_stage_without_noise_fails():
+    for silent in ((0.0, 4e-4), (2e-4, 0.0)):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.input_noise(*silent, 2.0, 2.0, 27.0)
+
+
 def test_figures_are_read_once_and_whole():
     log = "noise\ncharge_ratio_2 = 0.9947\ncf_2 = 1.69E-13\n"
     assert characterise.figures_of(log, ["charge_ratio_2", "cf_2"]) == {"charge_ratio_2": 0.9947, "cf_2": 1.69e-13}

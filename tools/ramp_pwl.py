@@ -10,10 +10,10 @@ import sys
 PERIOD = 50e-9
 EDGE = 1e-9
 LSB = 0.8 / 256
-# Samples at mid-scale before the ramp, while the supply, bias and references settle. In the whole converter
-# the bias lines carry the gates of seven amplifiers, roughly 40 to 55 pF, and take about 0.75 us to settle at
-# ss_cold; the back-end bench has one amplifier and settles within ten periods.
-WARMUP = {"adc": 16, "backend": 10}
+# Samples at mid-scale before the ramp. The whole converter starts with its bias lines servoed to a replica, and
+# then VCMI and the switched-capacitor loops settle; the back-end bench has one amplifier and settles its bias
+# and VCMI within ten periods.
+WARMUP = {"adc": 8, "backend": 10}
 RISE = 10e-9        # the bench ramps every source up from 0 V, so the operating point is all zeros
 SETTLE = 3e-9       # a step starts this long after the previous sampling instant
 
