@@ -220,8 +220,15 @@ and every sampled input within 0.1 mV, because the time goes into device evaluat
 the back-end run. Capping the time step of ``comp_offset`` at 20 ps and of ``clk_timing`` at 50 ps saved about
 20 CPU-minutes. A model sample was cut from 47 s to about 14 s by measuring the networks of stages 2 to 7 alone,
 altering the comparators' inputs in place, three search passes and a looser tolerance where it moved nothing.
-A model sample's time was measured with its decks run one at a time by hand at ss_hot. The item stays open; the
-next step is a shorter whole-converter deck for the agreement.
+A model sample's time was measured with its decks run one at a time by hand at ss_hot.
+
+The fix went into the decks' start and into the agreement. Most of the sixteen periods before the ramp waited for
+the bias lines, so ``adc_ramp`` now servoes them and VCMI to an unloaded replica of the bias generator for 150 ns
+and starts the ramp after eight periods. ``agreement`` runs the same deck as four segments of sixteen samples side
+by side, which costs about 45 % more CPU time on its ramp (35.7 against 24.5 CPU-minutes at tt by ``signoff
+sim``) and ended 11 minutes after its dispatch in CI, where a corner of ``adc_ramp`` took 23.5 to 26.5. The model's
+stage deck finds one operating point for its four AC points. The next clean-clone run (commit 2df9c74) took 44.2
+minutes and 309.7 CPU-minutes, with every code of the four ramps and of the agreement exact.
 
 Power deck stopped in the clock generator
 -----------------------------------------

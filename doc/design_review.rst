@@ -66,12 +66,14 @@ the runs of ``doc/crossings.rst``, on the same netlists.
        ``adc_ramp`` with the common-mode loops started settled. Merging the parallel fingers of the extracted
        netlists (``tools/merge_fingers.py``) brought the extracted converter back to the speed of its schematic.
      - In CI (commit 5c1ccbe) the whole-converter deck, 85 periods long with sixteen at mid-scale for the
-       start-up, took 40 to 44 minutes a corner with eight runs sharing eight cores. That is over the plan's 25
-       minutes but inside the deck's 75-minute time-out. A model sample took 19 s under that load, against about
-       14 s with its decks run one at a time by hand at ss_hot. The whole ``.ci/run`` took 105.8 minutes of wall
-       time and 530 CPU-minutes, over the 60 minutes and 400 CPU-minutes it should stay within:
-       ``agreement``'s 44-minute ramp is dispatched only after every earlier row's runs. It is listed in
-       ``signoff/pending``.
+       start-up, took 40 to 44 minutes a corner, and the whole ``.ci/run`` 105.8 minutes and 530 CPU-minutes,
+       because ``agreement``'s ramp is dispatched only after every earlier row's runs. The deck now servoes its
+       bias lines to an unloaded replica of the bias generator for its first 150 ns and starts the ramp after
+       eight periods, with the lines closer to their final levels than sixteen periods had brought them.
+       ``agreement`` runs it as four segments side by side, and the model's characterisation saves three
+       operating points a sample. In CI (commit 2df9c74) the deck took 23.5 to 26.5 minutes a corner, every code
+       of the ramp was exact at the four corners, and the whole ``.ci/run`` took 44.2 minutes and 309.7
+       CPU-minutes.
    * - 5
      - Minimum-length transmission gates passing 0.55 to 0.6 V at ss_cold and 1.08 V are nearly off, which puts
        a pole near stage 7's crossover.

@@ -29,7 +29,7 @@ power of each block and the area.
 ## Results
 
 Each row is held by `signoff run` in CI, and `doc/datasheet.md` gives them all with their margins. The figures
-are the worst of the last clean-clone `.ci/run` (commit 5c1ccbe), over the corners and seeds that the row names.
+are the worst of the last clean-clone `.ci/run` (commit 2df9c74), over the corners and seeds that the row names.
 "Extracted" means that every drawn leaf in the bench was simulated from its extracted layout (capacitance only)
 and every other leaf from its schematic; "schematic" means that the bench holds no drawn leaf; "model" means the
 real-number model, whose parameters come from extracted-leaf simulations of that corner and seed. The worst stage
@@ -37,9 +37,9 @@ gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`) i
 
 | Row | Limit | Worst in CI | At | From |
 | --- | --- | --- | --- | --- |
-| `function_tt` (ramp fit error) | at most 1 LSB at tt | 0.0068 LSB | tt | extracted |
-| `function` (ramp fit error) | at most 1 LSB, every corner | 0.0176 LSB | ff_cold | extracted |
-| `function_slope` | within 2 %, every corner | 0.0016 % | ff_cold | extracted |
+| `function_tt` (ramp fit error) | at most 1 LSB at tt | 0.0062 LSB | tt | extracted |
+| `function` (ramp fit error) | at most 1 LSB, every corner | 0.0157 LSB | ff_cold | extracted |
+| `function_slope` | within 2 %, every corner | 0.0009 % | ff_cold | extracted |
 | `power` (supply and Vr) | at most 10 mW at tt | 4.06 mW | tt | extracted |
 | `backend_reversals` | 0 in 20 seeds, ss_cold and ss_hot | 0 | all 40 runs | extracted |
 | `backend_codes` (missing codes) | 0 in the same seeds | 0 | all 40 runs | extracted |
@@ -59,12 +59,12 @@ gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`) i
 | `clock_latch_delay_min`, `_max` | 0.1 to 0.2 ns | 0.117, 0.190 ns | ff_cold, ss_hot | extracted loads |
 | `clock_latch_ahead` | at least 0.2 ns | 0.278 ns | ff_cold | extracted loads |
 | `switch_stress` (bootstrap) | at most 1.5 V | 1.453 V | ff_cold | schematic |
-| `model_dnl` (200 seeds) | at most 0.5 LSB, ss_cold and ss_hot | 0.250 LSB | ss_hot, seed 26 | model |
+| `model_dnl` (200 seeds) | at most 0.5 LSB, ss_cold and ss_hot | 0.188 LSB | ss_hot, seed 17 | model |
 | `model_missing_codes` | 0 in the same seeds | 0 | all 400 runs | model |
-| `model_inl` (end-point fit) | at most 1 LSB in the same seeds | 0.291 LSB | ss_cold, seed 56 | model |
+| `model_inl` (end-point fit) | at most 1 LSB in the same seeds | 0.289 LSB | ss_cold, seed 180 | model |
 | `model_reversals` (stretch) | 0 in the same seeds | 0 | all 400 runs | model |
-| `model_sndr` (9 MHz) | at least 46 dB, every corner | 49.10 dB | ss_hot | model |
-| `model_sfdr` (stretch) | at least 60 dB | 64.4 dB | ss_hot | model |
+| `model_sndr` (9 MHz) | at least 46 dB, every corner | 49.02 dB | ss_hot | model |
+| `model_sfdr` (stretch) | at least 60 dB | 64.8 dB | ss_hot | model |
 | `model_agreement` | at most 1 LSB on every ramp sample at tt | 0 LSB | tt | model and extracted |
 | `logic_bench` (failed checks) | 0 | 0 of 8350 samples | Icarus | logic |
 | `logic_reset` (unknown outputs) | 0 | 0 of 115 edges | Icarus | logic |
@@ -137,14 +137,14 @@ scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`.
     make flow        # the correction logic through the OpenROAD flow, as the flow bench runs it
     make pictures    # the pictures in doc/, the plots from a signoff run's results (RUNS=...); needs librsvg2-bin
 
-`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit 5c1ccbe) took 105.8
-minutes of wall time on 8 cores and 530 minutes of CPU time (the user time that `time` prints). Both are over
-the 60 minutes and 400 CPU-minutes that CI should stay within, and `signoff/pending` lists it. The five
-whole-converter ramps (four in `adc_ramp`, one in `agreement`) took 210 CPU-minutes, the 40 back-end runs 120,
-and the 400 runs of `model_lin`, each of which characterises its own blocks, 129. Signoff dispatches the runs
-row by row, so `agreement`'s 44-minute ramp started only 59 minutes into the checks, after every `model_lin` run,
-and ran on while the other cores stood idle. For its last 43 minutes the checks of the change described above
-ran beside it on the same machine. The run before, without the model, took 47.3 and 308.4 minutes.
+`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit 2df9c74) took 44.2
+minutes of wall time on 8 cores and 309.7 minutes of CPU time (the user time that `time` prints), against the 60
+minutes and 400 CPU-minutes that CI should stay within. The four `adc_ramp` corners took 23.5 to 26.5 minutes
+each, the 400 `model_lin` runs 8.7 s of characterisation each, and `agreement`, which signoff dispatches after
+every `model_lin` run, started 31.5 minutes into the checks and took 11 minutes with its four segments. The run of
+commit 5c1ccbe, with sixteen periods of start-up in every whole-converter ramp and `agreement` in one piece, took
+105.8 and 530 minutes. Its whole-converter deck took about 29 s a simulated period against 19 s here on the same
+circuit, so the machine's speed alone can move these times by half.
 
 There are three configurations. `kremono` holds every locked row, on the whole converter and its blocks, with the
 drawn leaves extracted. `kremono_mdac` and `kremono_comparator` hold the drawn last-stage MDAC and the drawn
@@ -167,8 +167,8 @@ capacitors on the bias lines. The two long decks (`adc_ramp`, `backend`) run wit
 trapezoidal integration, which cut their time by about a third, and `startup` with a looser tolerance and gear
 integration; the block benches keep `reltol=1e-4`. `backend` takes its phases from the bench, timed as `clkgen`
 makes them, while `adc_ramp` and `clk_timing` run `clkgen` itself. `agreement` runs the `adc_ramp` deck in four
-segments of sixteen consecutive samples side by side, each with its own start, so that its transistor ramp takes
-a quarter of the time at the end of the checks.
+segments of sixteen consecutive samples side by side, each with its own start, because signoff dispatches it
+near the end of the checks.
 
 Magic extracts every finger of a drawn transistor as a device of its own, which made the whole converter about
 four times slower than its schematic. The Makefile takes signoff's extraction and merges the parallel fingers of

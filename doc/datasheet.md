@@ -42,16 +42,16 @@ CODE = Σ D(i)·2^(7−i) + B8 over stages 1 to 7, with D(i) = B(i)H + B(i)L.
 ## Performance
 
 Every row below is held by `signoff run` in CI. The figures are the worst of the clean-clone `.ci/run` of commit
-5c1ccbe over the corners and seeds that the row names, and the margin is the distance to the limit. "Extracted"
+2df9c74 over the corners and seeds that the row names, and the margin is the distance to the limit. "Extracted"
 means every drawn leaf in the bench (`mdac_sc`, `ota`, `cmfb`, `booster_n`, `booster_p`, `comparator`, `bias`)
 was simulated from its extracted layout, capacitance only, and every other leaf from its schematic. "Model" means
 the real-number model with its parameters from extracted-leaf simulations of the same corner and seed.
 
 | Row | Limit | Figure | Margin | Worst at | From |
 | --- | --- | --- | --- | --- | --- |
-| Function, ramp fit error at tt | ≤ 1 LSB | 0.0068 LSB | 0.99 LSB | tt | extracted |
-| Function, ramp fit error, every corner | ≤ 1 LSB | 0.0176 LSB | 0.98 LSB | ff_cold | extracted |
-| Ramp slope error | ≤ 2 % | 0.0016 % | 2.0 % | ff_cold | extracted |
+| Function, ramp fit error at tt | ≤ 1 LSB | 0.0062 LSB | 0.99 LSB | tt | extracted |
+| Function, ramp fit error, every corner | ≤ 1 LSB | 0.0157 LSB | 0.98 LSB | ff_cold | extracted |
+| Ramp slope error | ≤ 2 % | 0.0009 % | 2.0 % | ff_cold | extracted |
 | Power, supply and Vr, 20 MS/s | ≤ 10 mW at tt | 4.06 mW | 5.94 mW | tt | extracted |
 | Back-end reversals, 20 seeds | 0 | 0 | | ss_cold and ss_hot | extracted |
 | Back-end missing codes, 20 seeds | 0 | 0 | | ss_cold and ss_hot | extracted |
@@ -72,12 +72,12 @@ the real-number model with its parameters from extracted-leaf simulations of the
 | Comparator clock after its early phase | 0.1 to 0.2 ns | 0.117 to 0.190 ns | 0.017, 0.010 ns | ff_cold, ss_hot | extracted loads |
 | Comparator clock ahead of the holding phase's end | ≥ 0.2 ns | 0.278 ns | 0.078 ns | ff_cold | extracted loads |
 | Bootstrap device stress | ≤ 1.5 V | 1.453 V | 0.047 V | ff_cold | schematic |
-| Model DNL, 200 seeds | ≤ 0.5 LSB at ss_cold, ss_hot | 0.250 LSB | 0.250 LSB | ss_hot, seed 26 | model |
+| Model DNL, 200 seeds | ≤ 0.5 LSB at ss_cold, ss_hot | 0.188 LSB | 0.312 LSB | ss_hot, seed 17 | model |
 | Model missing codes, 200 seeds | 0 | 0 | | ss_cold and ss_hot | model |
-| Model INL (end-point fit), 200 seeds | ≤ 1 LSB | 0.291 LSB | 0.709 LSB | ss_cold, seed 56 | model |
+| Model INL (end-point fit), 200 seeds | ≤ 1 LSB | 0.289 LSB | 0.711 LSB | ss_cold, seed 180 | model |
 | Model reversals, 200 seeds (stretch) | 0 | 0 | | ss_cold and ss_hot | model |
-| Model SNDR at 9 MHz | ≥ 46 dB, every corner | 49.10 dB | 3.10 dB | ss_hot | model |
-| Model SFDR at 9 MHz (stretch) | ≥ 60 dB | 64.4 dB | 4.4 dB | ss_hot | model |
+| Model SNDR at 9 MHz | ≥ 46 dB, every corner | 49.02 dB | 3.02 dB | ss_hot | model |
+| Model SFDR at 9 MHz (stretch) | ≥ 60 dB | 64.8 dB | 4.8 dB | ss_hot | model |
 | Model against transistors, 64-sample ramp | ≤ 1 LSB on every sample at tt | 0 LSB | 1 LSB | tt | model and extracted |
 | Logic bench, failed checks | 0 | 0 of 8350 samples | | Icarus | logic |
 | Logic outputs unknown after reset | 0 | 0 of 115 edges | | Icarus | logic |
@@ -87,12 +87,11 @@ the real-number model with its parameters from extracted-leaf simulations of the
 | Hold slack, fast Liberty, 5 % derate | ≥ 0 ns | 0.118 ns | 0.118 ns | fast | routed logic |
 | Detailed-route violations | 0 | 0 | | | routed logic |
 
-The model's noise is an estimate from `.noise` and the sampled kT/C, since ngspice has no periodic noise analysis:
-194 to 216 µV rms at the input (tt to ss_hot, `model_fft` in CI), against 902 µV of quantisation noise. Its
-comparator thresholds sit 7 to 14 mV inside ±Vr/4, because each group's decisions kick the reference taps
-(`doc/design_review.rst`, entry 17). After the CI run, the model's threshold search was widened from ±28 mV to
-±42 mV; `signoff sim` on the same leaves then gave DNL at most 0.126 LSB and INL at most 0.278 LSB over 8 seeds
-at each of ss_cold and ss_hot, SNDR 49.11 to 49.18 dB at the four corners, and a largest difference of 0 LSB from the transistors at tt.
+The model's noise is an estimate from `.noise` of stages 1 and 2 and the sampled kT/C, since ngspice has no
+periodic noise analysis: 231 to 261 µV rms at the input (ff_cold to ss_hot, `model_fft` in CI), against 902 µV of
+quantisation noise. Its comparator thresholds sit 7 to 14 mV inside ±Vr/4, because each group's decisions kick the
+reference taps (`doc/design_review.rst`, entry 17), and every one of the 6000 thresholds that `model_lin` found in
+CI lay within 30 mV of its ideal level.
 
 ## Power by block
 
@@ -150,17 +149,17 @@ The reference decoupling (at least 50 pF on each reference node) is a third of t
 ![Whole converter on transistors](plot_transistor_ramp.png)
 
 The whole converter on transistors at tt (extracted drawn leaves, `adc_ramp` in CI): the 64 codes of the stepped
-ramp against the input, and each code's distance from the best-fit line, at most 0.007 LSB.
+ramp against the input, and each code's distance from the best-fit line, at most 0.0062 LSB.
 
 ![Model DNL and INL](plot_model_linearity.png)
 
 The model with its noise off (`model_lin` in CI): the least and greatest DNL and INL of every code over 200 seeds
-at ss_cold and 200 at ss_hot, at most 0.250 and 0.291 LSB.
+at ss_cold and 200 at ss_hot, at most 0.188 and 0.289 LSB.
 
 ![Model spectrum](plot_model_spectrum.png)
 
 The model at ss_hot, the worst corner (`model_fft` in CI): a 9.0015 MHz tone at −0.5 dBFS, 8192 samples, no
-window. SNDR 49.1 dB, SFDR 64.4 dB.
+window. SNDR 49.0 dB, SFDR 64.8 dB.
 
 The drawn leaves are pictured in `layout_mdac_sc.png`, `layout_ota.png`, `layout_cmfb.png`,
 `layout_booster_n.png`, `layout_booster_p.png`, `layout_comparator.png` and `layout_bias.png`. `make pictures
@@ -171,6 +170,6 @@ RUNS=<a signoff run's spec folder>` draws the curves again.
 `signoff/pending` holds every open item with its figure. The specification's rows are all met. Open are four
 budgets of the plan (the comparator's input kickback, 7.0 to 11.6 mV against 5 mV; the early phase's lead at
 ss_hot, 0.810 ns against 0.8 ns; the stage-1 threshold error, 9.24 mV on one sample at ff_cold against 7 mV; and
-the amplifier's current), a measurement of the clock windows in a settled period, and the time that CI takes.
+the amplifier's current), and a measurement of the clock windows in a settled period.
 Stage 1's network, the bootstrapped switch, the clock generator, the references, the decoupling and the DAC logic
 are not drawn yet.
