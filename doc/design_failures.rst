@@ -209,6 +209,15 @@ reset never acted, valid stayed unknown for the whole run, and a check written a
 The logic bench found it. The driver now pulls rst_n low after time zero and checks ``valid !== 1``. Valid then
 rises one period after the first whole sample, so the driver feeds its first input twice.
 
+Stage 2's noise never read
+--------------------------
+``model_noise.ctl`` read stage 2's output noise at the outputs of its network in ``model_stages.sp``, which ideal
+sources hold, so ``noise_out_2`` was always zero and the model's input noise left out stage 2's amplifier. It was
+found while timing the characterisation decks. Stage 2 now runs in closed loop in its amplification phase for the
+noise run (``model_noise_stage2.sp``), and a zero noise figure from either stage fails the run. Stage 2's output
+noise came out larger than stage 1's (583 against 392 µV rms at ss_hot), and SNDR fell by about 0.09 dB, to 49.02
+dB at ss_hot (CI, commit 2df9c74).
+
 CI over its time
 ----------------
 With the model in, the clean-clone ``.ci/run`` took 105.8 minutes and 530 CPU-minutes on 8 cores (commit
