@@ -86,7 +86,7 @@ def ramp_segments(text, segments):
     """The adc_ramp deck as one deck per segment: the body of each, and the input levels it steps through."""
     lines = text.splitlines()[1:]
     include = [index for index, line in enumerate(lines) if re.fullmatch(r"\.include\s+ramp64\.inc\s*", line)]
-    counts = [index for index, line in enumerate(lines) if re.fullmatch(r"\.csparam warmup=(\d+) samples=64\s*", line)]
+    counts = [index for index, line in enumerate(lines) if re.fullmatch(r"\.csparam warmup=\d+ samples=64\s*", line)]
     if len(include) != 1 or len(counts) != 1:
         raise characterise.CharacterisationError("adc_ramp.sp needs one '.include ramp64.inc' and one "
                                                  "'.csparam warmup=N samples=64' line")
@@ -100,12 +100,10 @@ def ramp_segments(text, segments):
     decks = []
     for first in range(0, len(levels), size):
         part = levels[first:first + size]
-        sources = [ramp_pwl.pwl(name, node, sign, part, warmup)
-                   for name, node, sign in (("vsrcp", "srcp", 1), ("vsrcn", "srcn", -1))]
         body = []
         for index, line in enumerate(lines):
             if index == include[0]:
-                body += sources
+                body += ramp_pwl.sources(part, warmup)
                 continue
             if index == counts[0]:
                 line = f".csparam warmup={warmup} samples={size}"
