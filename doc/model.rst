@@ -60,8 +60,8 @@ with the drawn leaves extracted. ``scripts/characterise.py`` runs the decks belo
        stage 1 and of stage 2, each in closed loop in its amplification phase
      - referred to the input through the stage gains, plus stage 1's sampled kT/C. This is an estimate, since
        ngspice has no periodic noise analysis (model_fft only). Until commit 3648447 stage 2's noise was read at
-       its network's held outputs, so it was always zero; with it, SNDR fell by about 0.09 dB (49.07 dB at tt and
-       49.02 dB at ss_hot by ``signoff sim``, extracted leaves)
+       its network's held outputs, so it was always zero; with it, the model's SNDR fell by about 0.09 dB (49.07 dB
+       at tt and 49.02 dB at ss_hot, ``model_fft`` in CI of commit 2df9c74, parameters from extracted leaves)
 
 The linearity and agreement benches leave out the switch and the noise. A ramp that changes by 1/16 LSB a sample
 meets no tracking error, and a noisy histogram would fill a missing code.

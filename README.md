@@ -152,23 +152,24 @@ comparator alone: DRC, LVS and their one row each on the extracted layout.
 
 ## Simulation notes
 
-The converter benches start every source from 0 V in the first 10 ns, so the operating point is all zeros. Each
-bias line of the whole converter carries the gates of seven amplifiers, roughly 40 to 55 pF by gate area, which the
-bias generator charges from its 20 µA input in about 0.75 µs at ss_cold. `adc_ramp` therefore servoes each bias line
-and VCMI to a replica of the bias generator with no load for the first 150 ns, and a 1 mS servo holds each
-amplifier's CMFB gate at the level that puts its output common mode at VCM. After that both servos carry no current,
-so the bias and the switched-capacitor loops run on their own for the whole ramp, which starts after eight periods
-at mid-scale. At ss_cold the lines are then within 0.3 mV and VCMI within 4 mV of their final levels, closer than
-the sixteen periods without the replica had brought them (2 mV and 40 mV). These levels come from two runs of the
-deck's start at ss_cold with extracted leaves, 0.6 µs with the replica and 1.5 µs without. `backend`, whose bias
-feeds one amplifier, has no replica and waits ten periods. `startup` has no servo and shows those loops settling
-from a supply ramp, with stage 7 and its loads in transistors and the gates of the other six amplifiers as MOS
-capacitors on the bias lines. The two long decks (`adc_ramp`, `backend`) run with looser tolerances and
+The converter benches start every source from 0 V in the first 10 ns, so the operating point is all zeros. Each bias
+line of the whole converter carries the gates of seven amplifiers, roughly 40 to 55 pF by gate area, which the bias
+generator charges from its 20 µA input in about 0.75 µs at ss_cold. `adc_ramp` therefore servoes each bias line and
+VCMI to a replica of the bias generator with no load for the first 150 ns, and a 1 mS servo holds each amplifier's
+CMFB gate at the level that puts its output common mode at VCM. After that both servos carry no current, so the bias
+and the switched-capacitor loops run on their own for the whole ramp, which starts after eight periods at mid-scale.
+At ss_cold, just before the first sample, the bias lines are within 0.1 mV and VCMI within 1 mV of their levels 200
+ns later, and the output common mode of stages 1, 4 and 7 within 4 mV. The sixteen periods without the replica had
+left the lines 2 mV and VCMI 40 mV from their levels at 1.5 µs. These levels come from the ss_cold deck of the CI
+run of commit 2df9c74, stopped at 0.6 µs, and a 1.5 µs run of the old start, both with extracted leaves. `backend`,
+whose bias feeds one amplifier, has no replica and waits ten periods. `startup` has no servo and shows those loops
+settling from a supply ramp, with stage 7 and its loads in transistors and the gates of the other six amplifiers as
+MOS capacitors on the bias lines. The two long decks (`adc_ramp`, `backend`) run with looser tolerances and
 trapezoidal integration, which cut their time by about a third, and `startup` with a looser tolerance and gear
 integration; the block benches keep `reltol=1e-4`. `backend` takes its phases from the bench, timed as `clkgen`
 makes them, while `adc_ramp` and `clk_timing` run `clkgen` itself. `agreement` runs the `adc_ramp` deck in four
-segments of sixteen consecutive samples side by side, each with its own start, because signoff dispatches it
-near the end of the checks.
+segments of sixteen consecutive samples side by side, each with its own start, because signoff dispatches it near
+the end of the checks.
 
 Magic extracts every finger of a drawn transistor as a device of its own, which made the whole converter about
 four times slower than its schematic. The Makefile takes signoff's extraction and merges the parallel fingers of
