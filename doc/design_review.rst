@@ -202,3 +202,9 @@ the runs of ``doc/crossings.rst``, on the same netlists.
        reaches ±42 mV; after the change ``signoff sim`` over 16 seeds gave at most 30 mV. With 4 sigma of offset
        (17 mV) and the worst sampling error of the stage-1 threshold run (9.2 mV), the shift of at most 14 mV keeps
        the total (40 mV) inside Vr/8.
+   * - 18
+     - The documents gave a one-stage start-up as the converter's, a fit error of code-centred samples without
+       saying so, and a front end that can't reverse a code.
+     - minor
+     - Each statement narrowed to what its run shows.
+     - None: documents only.

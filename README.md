@@ -5,8 +5,8 @@ SG13G2 lv MOS at 1.2 V. Seven flip-around 1.5-bit stages follow each other with 
 samples the input through a single-capacitor bootstrapped switch. Stage 7 is a full 1.5-bit MDAC, and one extra
 comparator on its residue gives the redundant last bit, so the back end can't reverse a code while every
 comparator offset stays under Vr/4. In stages 1 to 7 the sampling capacitor is drawn slightly smaller than the
-feedback capacitor, so the DAC step stays below Vr and the front end can't reverse a code either. Synthesisable
-logic aligns the stage decisions in time and adds them with redundant-sign correction.
+feedback capacitor, so no stage's gain reaches 2 and no DAC step reaches Vr. Synthesisable logic aligns the stage
+decisions in time and adds them with redundant-sign correction.
 
 ```
  VINP/VINN ─► bootstrap ─► stage 1 ─► stage 2 ─► ... ─► stage 7 ─► extra comparator
@@ -34,7 +34,8 @@ and seeds that the row names. "Extracted" means that every drawn leaf in the ben
 layout (capacitance only) and every other leaf from its schematic; "schematic" means that the bench holds no drawn
 leaf; "model" means the real-number model, whose parameters come from extracted-leaf simulations of that corner and
 seed. The worst stage gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`) is not drawn
-yet.
+yet. The ramp fit error of `function_tt` and `function` is taken on 64 samples, each at the centre of a code, so an
+exact converter gives 0 LSB; on samples spread evenly over the range, quantisation alone gives about 0.5 LSB.
 
 | Row | Limit | Worst in CI | At | From |
 | --- | --- | --- | --- | --- |
@@ -53,7 +54,7 @@ yet.
 | `stage_gain_mc` (20 seeds) | at most 2 | 1.99757 | ss_cold, seed 16 | extracted |
 | `dac_step` | at most 0.999 Vr | 0.99699 | ss_cold | extracted |
 | `dac_step_mc` (20 seeds) | at most 0.999 Vr | 0.99819 | ss_cold, seed 16 | extracted |
-| `startup` | at most 2 µs | 0.799 µs | ss_hot | extracted |
+| `startup` (bias lines and stage 7's loops, stage 7 alone on VCMI, to within 1 %) | at most 2 µs | 0.799 µs | ss_hot | extracted |
 | `mdac1_settling` (stage 1, error at 20 ns) | at most 0.05 % | 0.0415 % | ss_hot | extracted |
 | `ota_gain_fs` (gain at a full-scale residue) | at least 63 dB | 68.3 dB | ss_hot | extracted |
 | `clock_nonoverlap_min`, `_max` | 0.5 to 1.5 ns | 0.635, 1.442 ns | ff_cold, ss_hot | extracted loads |
@@ -166,7 +167,7 @@ left the lines 2 mV and VCMI 40 mV from their levels at 1.5 µs. These levels co
 run of commit 2df9c74, stopped at 0.6 µs, and a 1.5 µs run of the old start, both with extracted leaves. `backend`,
 whose bias feeds one amplifier, has no replica and waits ten periods. `startup` has no servo and shows those loops
 settling from a supply ramp, with stage 7 and its loads in transistors and the gates of the other six amplifiers as
-MOS capacitors on the bias lines. The two long decks (`adc_ramp`, `backend`) run with looser tolerances and
+MOS capacitors on the bias lines; VCMI there carries stage 7 alone, not the summing-node switches of seven stages. The two long decks (`adc_ramp`, `backend`) run with looser tolerances and
 trapezoidal integration, which cut their time by about a third, and `startup` with a looser tolerance and gear
 integration; the block benches keep `reltol=1e-4`. `backend` takes its phases from the bench, timed as `clkgen`
 makes them, while `adc_ramp` and `clk_timing` run `clkgen` itself. `agreement` runs the `adc_ramp` deck in four

@@ -45,7 +45,9 @@ Every row below is held by `signoff run` in CI. The figures are the worst of the
 2df9c74 (the run of commit c2a059b gave the same figures) over the corners and seeds that the row names, and the margin is the distance to the limit. "Extracted"
 means every drawn leaf in the bench (`mdac_sc`, `ota`, `cmfb`, `booster_n`, `booster_p`, `comparator`, `bias`)
 was simulated from its extracted layout, capacitance only, and every other leaf from its schematic. "Model" means
-the real-number model with its parameters from extracted-leaf simulations of the same corner and seed.
+the real-number model with its parameters from extracted-leaf simulations of the same corner and seed. The two
+function rows fit 64 samples, each at the centre of a code, so an exact converter gives 0 LSB; on samples spread
+evenly over the range, quantisation alone gives about 0.5 LSB.
 
 | Row | Limit | Figure | Margin | Worst at | From |
 | --- | --- | --- | --- | --- | --- |
@@ -65,7 +67,7 @@ the real-number model with its parameters from extracted-leaf simulations of the
 | Stage gain, 20 seeds | ≤ 2 | 1.99757 | 0.00243 | ss_cold, seed 16 | extracted |
 | DAC step, stages 1 to 6 | ≤ 0.999 Vr | 0.99699 | 0.00201 | ss_cold | extracted |
 | DAC step, 20 seeds | ≤ 0.999 Vr | 0.99819 | 0.00081 | ss_cold, seed 16 | extracted |
-| Start-up to within 1 % | ≤ 2 µs | 0.799 µs | 1.20 µs | ss_hot | extracted |
+| Start-up of the bias lines and stage 7's loops (stage 7 alone on VCMI), to within 1 % | ≤ 2 µs | 0.799 µs | 1.20 µs | ss_hot | extracted |
 | Stage 1 settling error at 20 ns | ≤ 0.05 % | 0.0415 % | 0.0085 % | ss_hot | extracted |
 | Amplifier gain at a full-scale residue | ≥ 63 dB | 68.3 dB | 5.3 dB | ss_hot | extracted |
 | Non-overlap of PH1 and PH2 | 0.5 to 1.5 ns | 0.635 to 1.442 ns | 0.135, 0.058 ns | ff_cold, ss_hot | extracted loads |
@@ -149,7 +151,8 @@ The reference decoupling (at least 50 pF on each reference node) is a third of t
 ![Whole converter on transistors](plot_transistor_ramp.png)
 
 The whole converter on transistors at tt (extracted drawn leaves, `adc_ramp` in CI): the 64 codes of the stepped
-ramp against the input, and each code's distance from the best-fit line, at most 0.0062 LSB.
+ramp against the input, and each code's distance from the best-fit line, at most 0.0062 LSB. Each sample sits at the
+centre of a code, so an exact converter gives 0 LSB.
 
 ![Model DNL and INL](plot_model_linearity.png)
 
@@ -171,5 +174,8 @@ RUNS=<a signoff run's spec folder>` draws the curves again.
 budgets of the plan (the comparator's input kickback, 7.0 to 11.6 mV against 5 mV; the early phase's lead at
 ss_hot, 0.810 ns against 0.8 ns; the stage-1 threshold error, 9.24 mV on one sample at ff_cold against 7 mV; and
 the amplifier's current), and a measurement of the clock windows in a settled period.
+The whole converter's VCMI carries seven stages and settles later than the start-up row's bench shows: without the
+replica servo of `adc_ramp` it was still 40 mV from its level after sixteen periods at ss_cold (a 1.5 µs run of the
+converter deck with extracted leaves, in the README's simulation notes).
 Stage 1's network, the bootstrapped switch, the clock generator, the references, the decoupling and the DAC logic
 are not drawn yet.
