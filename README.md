@@ -29,13 +29,14 @@ power of each block and the area.
 ## Results
 
 Each row is held by `signoff run` in CI, and `doc/datasheet.md` gives them all with their margins. The figures are
-the worst of the last clean-clone `.ci/run` (commit c2a059b, the same figures as commit 2df9c74), over the corners
-and seeds that the row names. "Extracted" means that every drawn leaf in the bench was simulated from its extracted
-layout (capacitance only) and every other leaf from its schematic; "schematic" means that the bench holds no drawn
-leaf; "model" means the real-number model, whose parameters come from extracted-leaf simulations of that corner and
-seed. The worst stage gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`) is not drawn
-yet. The ramp fit error of `function_tt` and `function` is taken on 64 samples, each at the centre of a code, so an
-exact converter gives 0 LSB; on samples spread evenly over the range, quantisation alone gives about 0.5 LSB.
+the worst of the last clean-clone `.ci/run` (commit 70b9837, the same figures as commits c2a059b and 2df9c74), over
+the corners and seeds that the row names. "Extracted" means that every drawn leaf in the bench was simulated from
+its extracted layout (capacitance only) and every other leaf from its schematic; "schematic" means that the bench
+holds no drawn leaf; "model" means the real-number model, whose parameters come from extracted-leaf simulations of
+that corner and seed. The worst stage gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`)
+is not drawn yet. The ramp fit error of `function_tt` and `function` is taken on 64 samples, each at the centre of a
+code, so an exact converter gives 0 LSB; on samples spread evenly over the range, quantisation alone gives about 0.5
+LSB.
 
 | Row | Limit | Worst in CI | At | From |
 | --- | --- | --- | --- | --- |
@@ -139,15 +140,15 @@ scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`.
     make flow        # the correction logic through the OpenROAD flow, as the flow bench runs it
     make pictures    # the pictures in doc/, the plots from a signoff run's results (RUNS=...); needs librsvg2-bin
 
-`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit c2a059b) took 40.6
-minutes of wall time on 8 cores and 282.8 minutes of CPU time (the user time that `time` prints), against the 60
-minutes and 400 CPU-minutes that CI should stay within, and the run of commit 2df9c74 before it 44.2 and 309.7. The
-times below are from the 2df9c74 run. The four `adc_ramp` corners took 23.5 to 26.5 minutes each, the 400
-`model_lin` runs 8.7 s of characterisation each, and `agreement`, which signoff dispatches after every `model_lin`
-run, started 31.5 minutes into the checks and took 11 minutes with its four segments. The run of commit 5c1ccbe,
-with sixteen periods of start-up in every whole-converter ramp and `agreement` in one piece, took 105.8 and 530
-minutes. Its whole-converter deck took about 29 s a simulated period against 19 s here on the same circuit, so the
-machine's speed alone can move these times by half.
+`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit 70b9837) took 29.8
+minutes of wall time on 8 cores and 210.2 minutes of CPU time (the user time that `time` prints), against the 60
+minutes and 400 CPU-minutes that CI should stay within; the runs of commits c2a059b and 2df9c74 before it, on the
+same circuits, took 40.6 and 282.8, and 44.2 and 309.7. The times below are from the 2df9c74 run. The four
+`adc_ramp` corners took 23.5 to 26.5 minutes each, the 400 `model_lin` runs 8.7 s of characterisation each, and
+`agreement`, which signoff dispatches after every `model_lin` run, started 31.5 minutes into the checks and took 11
+minutes with its four segments. The run of commit 5c1ccbe, with sixteen periods of start-up in every whole-converter
+ramp and `agreement` in one piece, took 105.8 and 530 minutes. Its whole-converter deck took about 29 s a simulated
+period against 19 s here on the same circuit, so the machine's speed alone can move these times by half.
 
 There are three configurations. `kremono` holds every locked row, on the whole converter and its blocks, with the
 drawn leaves extracted. `kremono_mdac` and `kremono_comparator` hold the drawn last-stage MDAC and the drawn
@@ -167,12 +168,12 @@ left the lines 2 mV and VCMI 40 mV from their levels at 1.5 µs. These levels co
 run of commit 2df9c74, stopped at 0.6 µs, and a 1.5 µs run of the old start, both with extracted leaves. `backend`,
 whose bias feeds one amplifier, has no replica and waits ten periods. `startup` has no servo and shows those loops
 settling from a supply ramp, with stage 7 and its loads in transistors and the gates of the other six amplifiers as
-MOS capacitors on the bias lines; VCMI there carries stage 7 alone, not the summing-node switches of seven stages. The two long decks (`adc_ramp`, `backend`) run with looser tolerances and
-trapezoidal integration, which cut their time by about a third, and `startup` with a looser tolerance and gear
-integration; the block benches keep `reltol=1e-4`. `backend` takes its phases from the bench, timed as `clkgen`
-makes them, while `adc_ramp` and `clk_timing` run `clkgen` itself. `agreement` runs the `adc_ramp` deck in four
-segments of sixteen consecutive samples side by side, each with its own start, because signoff dispatches it near
-the end of the checks.
+MOS capacitors on the bias lines; VCMI there carries stage 7 alone, not the summing-node switches of seven stages.
+The two long decks (`adc_ramp`, `backend`) run with looser tolerances and trapezoidal integration, which cut their
+time by about a third, and `startup` with a looser tolerance and gear integration; the block benches keep
+`reltol=1e-4`. `backend` takes its phases from the bench, timed as `clkgen` makes them, while `adc_ramp` and
+`clk_timing` run `clkgen` itself. `agreement` runs the `adc_ramp` deck in four segments of sixteen consecutive
+samples side by side, each with its own start, because signoff dispatches it near the end of the checks.
 
 Magic extracts every finger of a drawn transistor as a device of its own, which made the whole converter about
 four times slower than its schematic. The Makefile takes signoff's extraction and merges the parallel fingers of

@@ -42,12 +42,13 @@ CODE = Σ D(i)·2^(7−i) + B8 over stages 1 to 7, with D(i) = B(i)H + B(i)L.
 ## Performance
 
 Every row below is held by `signoff run` in CI. The figures are the worst of the clean-clone `.ci/run` of commit
-2df9c74 (the run of commit c2a059b gave the same figures) over the corners and seeds that the row names, and the margin is the distance to the limit. "Extracted"
-means every drawn leaf in the bench (`mdac_sc`, `ota`, `cmfb`, `booster_n`, `booster_p`, `comparator`, `bias`)
-was simulated from its extracted layout, capacitance only, and every other leaf from its schematic. "Model" means
-the real-number model with its parameters from extracted-leaf simulations of the same corner and seed. The two
-function rows fit 64 samples, each at the centre of a code, so an exact converter gives 0 LSB; on samples spread
-evenly over the range, quantisation alone gives about 0.5 LSB.
+2df9c74 (the runs of commits c2a059b and 70b9837 gave the same figures) over the corners and seeds that the row
+names, and the margin is the distance to the limit. "Extracted" means every drawn leaf in the bench (`mdac_sc`,
+`ota`, `cmfb`, `booster_n`, `booster_p`, `comparator`, `bias`) was simulated from its extracted layout, capacitance
+only, and every other leaf from its schematic. "Model" means the real-number model with its parameters from
+extracted-leaf simulations of the same corner and seed. The two function rows fit 64 samples, each at the centre of
+a code, so an exact converter gives 0 LSB; on samples spread evenly over the range, quantisation alone gives about
+0.5 LSB.
 
 | Row | Limit | Figure | Margin | Worst at | From |
 | --- | --- | --- | --- | --- | --- |
