@@ -245,3 +245,10 @@ Power deck stopped in the clock generator
 integration and tolerances of ``adc_ramp``. At tt it stopped 0.68 µs in on a collapsed time step at a node of
 ``clkgen`` (``make power``). With gear integration and ``reltol=1e-3``, as in ``clk_timing``, it ran through,
 and its blocks added up to 4.04 mW against the 4.06 mW of ``adc_ramp`` in CI.
+
+Booster pair too close to the mirror's dummy plates
+---------------------------------------------------
+In the first drawn ``booster_n`` the input pair's IN gate bar sat 0.215 µm above the Metal1 plates that short the
+mirror's dummies, over a 1.6 µm run on which both are wider than 0.3 µm, where M1.e asks 0.22 µm. The kit's
+KLayout deck does not report a space between two wide lines, so the sign-off's DRC passed it. The pair's row sits
+0.02 µm higher, 0.235 µm from the plates.

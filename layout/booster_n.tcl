@@ -56,9 +56,10 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 9 l 9 doports 0
 
 load booster_n -silent
 
-# Row origins
+# Row origins. The pair's IN gate bar sits 0.235 um above the mirror dummies' plates, both wide over a
+# 1.6 um run, where M1.e asks 0.22 um.
 set y_mirror 2.8
-set y_pair 8.0
+set y_pair 8.02
 set y_tail 14.25
 set y_vdd 18.15
 set y_cap 15.6

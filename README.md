@@ -78,6 +78,10 @@ LSB.
 | `mdac7_settling_drawn` (`kremono_mdac`) | at most 0.2 % | 0.0223 % | ss_hot | extracted |
 
 All three configurations end SIGNOFF PASS, and both analog configurations pass DRC and LVS on every drawn leaf.
+That DRC is the kit's KLayout deck, whose wide-line spaces (M1.e, Mn.e) go unreported between two lines that are
+both wider than the rule's width (0.3 µm, 0.39 µm). A KLayout separation check of those two rules with shielding
+off, run once outside the repository on the seven leaves as built from this commit's scripts, found no space under
+its limit on Metal1 to Metal5.
 The four planted faults are each caught: `stage1_trim_on_cf` (the stage-1 trim moved from Cs to Cf in the
 schematic) and `mdac_units_swapped` (one Cf unit given to Cs in the layout script) by `dac_step`,
 `bootstrap_boost_cap_tenth` (the boost capacitor drawn a tenth of its size, which the model carries into its

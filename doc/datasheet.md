@@ -178,5 +178,7 @@ the amplifier's current), and a measurement of the clock windows in a settled pe
 The whole converter's VCMI carries seven stages and settles later than the start-up row's bench shows: without the
 replica servo of `adc_ramp` it was still 40 mV from its level after sixteen periods at ss_cold (a 1.5 µs run of the
 converter deck with extracted leaves, in the README's simulation notes).
+The sign-off's DRC, the kit's KLayout deck, does not report an M1.e or Mn.e space between two lines that are both
+wide; the README's results say what stood in for it.
 Stage 1's network, the bootstrapped switch, the clock generator, the references, the decoupling and the DAC logic
 are not drawn yet.
