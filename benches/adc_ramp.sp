@@ -57,6 +57,8 @@ acode [c7 c6 c5 c4 c3 c2 c1 c0 cvalid] [a7 a6 a5 a4 a3 a2 a1 a0 avalid] fromlogi
 * Looser tolerances and trapezoidal integration than the block benches: together they cut the run time by a
 * third, and the converter needs a small fraction of an LSB of accuracy from them. The current tolerance stays at
 * its default, because at 1e-10 A the start-up at ss_cold stopped on a collapsed time step.
+* The step is capped at 0.5 ns: at 1 ns the run at ff_cold stops on a collapsed time step 3.0 us in, as the
+* clock crosses the bridge's 0.6 V threshold.
 .option reltol=2e-3 method=trap itl4=30 vntol=1e-5
 
 * The include holds `warmup` samples at mid-scale, while the switched-capacitor loops and VCMI settle, then
@@ -67,7 +69,7 @@ acode [c7 c6 c5 c4 c3 c2 c1 c0 cvalid] [a7 a6 a5 a4 a3 a2 a1 a0 avalid] fromlogi
 set num_threads=1
 save vinp vinn a7 a6 a5 a4 a3 a2 a1 a0 avalid sup refp refn vsup#branch vrefp#branch vrefn#branch
 let tstop = (warmup + samples + 4) * 50n + 30n
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop 0 0.5n
 
 * sample n is taken as PH1 ends in period n; its code leaves the logic after rising edge n+5
 let code = a7*128 + a6*64 + a5*32 + a4*16 + a3*8 + a2*4 + a1*2 + a0
