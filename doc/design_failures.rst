@@ -252,3 +252,11 @@ In the first drawn ``booster_n`` the input pair's IN gate bar sat 0.215 µm abov
 mirror's dummies, over a 1.6 µm run on which both are wider than 0.3 µm, where M1.e asks 0.22 µm. The kit's
 KLayout deck does not report a space between two wide lines, so the sign-off's DRC passed it. The pair's row sits
 0.02 µm higher, 0.235 µm from the plates.
+
+Whole-converter ramp stopped at ff_cold as the clock crossed the bridge
+-----------------------------------------------------------------------
+With that ``booster_n`` row moved, ``adc_ramp`` at ff_cold stopped 3.0 µs in on a collapsed time step, with the
+clock node just past the 0.6 V threshold of the bridge that carries it to the logic, and the clean-clone CI run
+failed on ``function``. What collapses the step there was not found. A Newton limit of 100 stopped at the same
+time, and gear integration at 525 ns. With the step capped at 0.5 ns instead of 1 ns the corner ran through in 20.6
+minutes (``signoff sim``), so the deck keeps that cap.

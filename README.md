@@ -29,20 +29,19 @@ power of each block and the area.
 ## Results
 
 Each row is held by `signoff run` in CI, and `doc/datasheet.md` gives them all with their margins. The figures are
-the worst of the last clean-clone `.ci/run` (commit 70b9837, the same figures as commits c2a059b and 2df9c74), over
-the corners and seeds that the row names. "Extracted" means that every drawn leaf in the bench was simulated from
-its extracted layout (capacitance only) and every other leaf from its schematic; "schematic" means that the bench
-holds no drawn leaf; "model" means the real-number model, whose parameters come from extracted-leaf simulations of
-that corner and seed. The worst stage gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`)
-is not drawn yet. The ramp fit error of `function_tt` and `function` is taken on 64 samples, each at the centre of a
-code, so an exact converter gives 0 LSB; on samples spread evenly over the range, quantisation alone gives about 0.5
-LSB.
+the worst of the last clean-clone `.ci/run` (commit 634d4b1), over the corners and seeds that the row names.
+"Extracted" means that every drawn leaf in the bench was simulated from its extracted layout (capacitance only) and
+every other leaf from its schematic; "schematic" means that the bench holds no drawn leaf; "model" means the
+real-number model, whose parameters come from extracted-leaf simulations of that corner and seed. The worst stage
+gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`) is not drawn yet. The ramp fit error
+of `function_tt` and `function` is taken on 64 samples, each at the centre of a code, so an exact converter gives 0
+LSB; on samples spread evenly over the range, quantisation alone gives about 0.5 LSB.
 
 | Row | Limit | Worst in CI | At | From |
 | --- | --- | --- | --- | --- |
-| `function_tt` (ramp fit error) | at most 1 LSB at tt | 0.0062 LSB | tt | extracted |
-| `function` (ramp fit error) | at most 1 LSB, every corner | 0.0157 LSB | ff_cold | extracted |
-| `function_slope` | within 2 %, every corner | 0.0009 % | ff_cold | extracted |
+| `function_tt` (ramp fit error) | at most 1 LSB at tt | 0.0039 LSB | tt | extracted |
+| `function` (ramp fit error) | at most 1 LSB, every corner | 0.0145 LSB | ff_cold | extracted |
+| `function_slope` | within 2 %, every corner | 0.0030 % | ff_cold | extracted |
 | `power` (supply and Vr) | at most 10 mW at tt | 4.06 mW | tt | extracted |
 | `backend_reversals` | 0 in 20 seeds, ss_cold and ss_hot | 0 | all 40 runs | extracted |
 | `backend_codes` (missing codes) | 0 in the same seeds | 0 | all 40 runs | extracted |
@@ -77,19 +76,18 @@ LSB.
 | `comparator_offset_drawn` (`kremono_comparator`, 30 seeds) | at most 12 mV at tt | 4.01 mV | tt | extracted |
 | `mdac7_settling_drawn` (`kremono_mdac`) | at most 0.2 % | 0.0223 % | ss_hot | extracted |
 
-All three configurations end SIGNOFF PASS, and both analog configurations pass DRC and LVS on every drawn leaf.
-That DRC is the kit's KLayout deck, whose wide-line spaces (M1.e, Mn.e) go unreported between two lines that are
-both wider than the rule's width (0.3 µm, 0.39 µm). A KLayout separation check of those two rules with shielding
-off, run once outside the repository on the seven leaves as built from this commit's scripts, found no space under
-its limit on Metal1 to Metal5.
-The four planted faults are each caught: `stage1_trim_on_cf` (the stage-1 trim moved from Cs to Cf in the
-schematic) and `mdac_units_swapped` (one Cf unit given to Cs in the layout script) by `dac_step`,
-`bootstrap_boost_cap_tenth` (the boost capacitor drawn a tenth of its size, which the model carries into its
-harmonics) by `model_sndr`, and `stage3_one_period_short` (stage 3's digit added a period early in the logic) by
-`logic_bench`. `signoff/pending` lists every open item with its reason, and CI prints it: four budgets of the
-plan (comparator kickback, the early phase's lead at ss_hot, the stage-1 threshold error at ff_cold, and the
-amplifier's current), the clock windows in a settled period, and the time of CI. The runs outside CI, at the
-crossings of the specification's ranges and with a 9 MHz input, are in `doc/crossings.rst`.
+All three configurations end SIGNOFF PASS, and both analog configurations pass DRC and LVS on every drawn leaf. That
+DRC is the kit's KLayout deck, whose wide-line spaces (M1.e, Mn.e) go unreported between two lines that are both
+wider than the rule's width (0.3 µm, 0.39 µm). A KLayout separation check of those two rules with shielding off, run
+once outside the repository on the seven leaves as built from the layout scripts of commit 1e7dbaa, found no space
+under its limit on Metal1 to Metal5. The four planted faults are each caught: `stage1_trim_on_cf` (the stage-1 trim
+moved from Cs to Cf in the schematic) and `mdac_units_swapped` (one Cf unit given to Cs in the layout script) by
+`dac_step`, `bootstrap_boost_cap_tenth` (the boost capacitor drawn a tenth of its size, which the model carries into
+its harmonics) by `model_sndr`, and `stage3_one_period_short` (stage 3's digit added a period early in the logic) by
+`logic_bench`. `signoff/pending` lists every open item with its reason, and CI prints it: four budgets of the plan
+(comparator kickback, the early phase's lead at ss_hot, the stage-1 threshold error at ff_cold, and the amplifier's
+current), and the clock windows in a settled period. The runs outside CI, at the crossings of the specification's
+ranges and with a 9 MHz input, are in `doc/crossings.rst`.
 
 After that CI run one number in a deck changed, and the whole `.ci/run` was not run again: the model's threshold
 search now starts with a 24 mV step instead of 16 mV, because 37 of the 6000 thresholds in CI had met the edge of
@@ -144,15 +142,17 @@ scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`.
     make flow        # the correction logic through the OpenROAD flow, as the flow bench runs it
     make pictures    # the pictures in doc/, the plots from a signoff run's results (RUNS=...); needs librsvg2-bin
 
-`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit 70b9837) took 29.8
-minutes of wall time on 8 cores and 210.2 minutes of CPU time (the user time that `time` prints), against the 60
-minutes and 400 CPU-minutes that CI should stay within; the runs of commits c2a059b and 2df9c74 before it, on the
-same circuits, took 40.6 and 282.8, and 44.2 and 309.7. The times below are from the 2df9c74 run. The four
-`adc_ramp` corners took 23.5 to 26.5 minutes each, the 400 `model_lin` runs 8.7 s of characterisation each, and
-`agreement`, which signoff dispatches after every `model_lin` run, started 31.5 minutes into the checks and took 11
-minutes with its four segments. The run of commit 5c1ccbe, with sixteen periods of start-up in every whole-converter
-ramp and `agreement` in one piece, took 105.8 and 530 minutes. Its whole-converter deck took about 29 s a simulated
-period against 19 s here on the same circuit, so the machine's speed alone can move these times by half.
+`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit 634d4b1) took 30.7
+minutes of wall time on 8 cores and 213.4 minutes of CPU time (the user time that `time` prints), against the 60
+minutes and 400 CPU-minutes that CI should stay within; the runs of commits 70b9837, c2a059b and 2df9c74 before it,
+with the ramp's step capped at 1 ns, took 29.8 and 210.2, 40.6 and 282.8, and 44.2 and 309.7. In the 634d4b1 run the
+four `adc_ramp` corners took 16.6 to 18.7 minutes each, and `agreement`, which signoff dispatches after every
+`model_lin` run, started 21.7 minutes into the checks and took 7.7 minutes with its four segments. In the 2df9c74
+run the corners took 23.5 to 26.5 minutes each, the 400 `model_lin` runs 8.7 s of characterisation each, and
+`agreement` started 31.5 minutes into the checks and took 11 minutes. The run of commit 5c1ccbe, with sixteen
+periods of start-up in every whole-converter ramp and `agreement` in one piece, took 105.8 and 530 minutes. Its
+whole-converter deck took about 29 s a simulated period against 19 s here on the same circuit, so the machine's
+speed alone can move these times by half.
 
 There are three configurations. `kremono` holds every locked row, on the whole converter and its blocks, with the
 drawn leaves extracted. `kremono_mdac` and `kremono_comparator` hold the drawn last-stage MDAC and the drawn

@@ -42,19 +42,18 @@ CODE = Σ D(i)·2^(7−i) + B8 over stages 1 to 7, with D(i) = B(i)H + B(i)L.
 ## Performance
 
 Every row below is held by `signoff run` in CI. The figures are the worst of the clean-clone `.ci/run` of commit
-2df9c74 (the runs of commits c2a059b and 70b9837 gave the same figures) over the corners and seeds that the row
-names, and the margin is the distance to the limit. "Extracted" means every drawn leaf in the bench (`mdac_sc`,
-`ota`, `cmfb`, `booster_n`, `booster_p`, `comparator`, `bias`) was simulated from its extracted layout, capacitance
-only, and every other leaf from its schematic. "Model" means the real-number model with its parameters from
-extracted-leaf simulations of the same corner and seed. The two function rows fit 64 samples, each at the centre of
-a code, so an exact converter gives 0 LSB; on samples spread evenly over the range, quantisation alone gives about
-0.5 LSB.
+634d4b1 over the corners and seeds that the row names, and the margin is the distance to the limit. "Extracted"
+means every drawn leaf in the bench (`mdac_sc`, `ota`, `cmfb`, `booster_n`, `booster_p`, `comparator`, `bias`) was
+simulated from its extracted layout, capacitance only, and every other leaf from its schematic. "Model" means the
+real-number model with its parameters from extracted-leaf simulations of the same corner and seed. The two function
+rows fit 64 samples, each at the centre of a code, so an exact converter gives 0 LSB; on samples spread evenly over
+the range, quantisation alone gives about 0.5 LSB.
 
 | Row | Limit | Figure | Margin | Worst at | From |
 | --- | --- | --- | --- | --- | --- |
-| Function, ramp fit error at tt | ≤ 1 LSB | 0.0062 LSB | 0.99 LSB | tt | extracted |
-| Function, ramp fit error, every corner | ≤ 1 LSB | 0.0157 LSB | 0.98 LSB | ff_cold | extracted |
-| Ramp slope error | ≤ 2 % | 0.0009 % | 2.0 % | ff_cold | extracted |
+| Function, ramp fit error at tt | ≤ 1 LSB | 0.0039 LSB | 1.00 LSB | tt | extracted |
+| Function, ramp fit error, every corner | ≤ 1 LSB | 0.0145 LSB | 0.99 LSB | ff_cold | extracted |
+| Ramp slope error | ≤ 2 % | 0.0030 % | 2.0 % | ff_cold | extracted |
 | Power, supply and Vr, 20 MS/s | ≤ 10 mW at tt | 4.06 mW | 5.94 mW | tt | extracted |
 | Back-end reversals, 20 seeds | 0 | 0 | | ss_cold and ss_hot | extracted |
 | Back-end missing codes, 20 seeds | 0 | 0 | | ss_cold and ss_hot | extracted |
@@ -152,7 +151,7 @@ The reference decoupling (at least 50 pF on each reference node) is a third of t
 ![Whole converter on transistors](plot_transistor_ramp.png)
 
 The whole converter on transistors at tt (extracted drawn leaves, `adc_ramp` in CI): the 64 codes of the stepped
-ramp against the input, and each code's distance from the best-fit line, at most 0.0062 LSB. Each sample sits at the
+ramp against the input, and each code's distance from the best-fit line, at most 0.0039 LSB. Each sample sits at the
 centre of a code, so an exact converter gives 0 LSB.
 
 ![Model DNL and INL](plot_model_linearity.png)
