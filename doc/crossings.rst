@@ -39,9 +39,7 @@ leaf from its schematic. They have no mismatch.
 
 ``make -j4 crossings`` runs the benches through ``signoff sim`` with the corners of
 ``signoff/records/kremono_records.toml`` and writes one line of figures per bench and corner into
-``build/records/crossings.CORNER``. ``bootstrap`` was run again by itself at the four crossings after its step cap
-went from 0.2 ns to 0.1 ns, and ``startup`` after its bias lines got the gate load of the other six amplifiers.
-Their figures below come from those runs.
+``build/records/crossings.CORNER``. The figures below come from one such run on the sources of commit 634d4b1.
 
 Results
 -------
@@ -139,10 +137,10 @@ Each row gives the figure, the limit that CI holds it to (a locked row, a projec
      - 170 Ω, 340 Ω
    * - Comparator offset, no mismatch (``comp_offset``)
      - (offset sigma at most 12 mV, in seeds)
+     - −0.83 mV
+     - −0.90 mV
      - −0.84 mV
-     - −0.91 mV
-     - −0.84 mV
-     - −0.73 mV
+     - −0.81 mV
    * - Decision for 1 mV (``comp_speed``)
      - inside the non-overlap
      - 0.73 ns
@@ -157,28 +155,28 @@ Each row gives the figure, the limit that CI holds it to (a locked row, a projec
      - 11.55 mV
    * - Non-overlap, least and greatest (``clk_timing``)
      - 0.5 to 1.5 ns
-     - 1.359, 1.366 ns
-     - 0.938, 0.942 ns
-     - 1.357, 1.363 ns
-     - 0.639, 0.644 ns
+     - 1.385, 1.401 ns
+     - 0.950, 0.951 ns
+     - 1.377, 1.399 ns
+     - 0.638, 0.646 ns
    * - Lead of the early phases (``clk_timing``)
      - 0.3 to 0.8 ns (plan)
-     - 0.639 to 0.678 ns
-     - 0.588 to 0.621 ns
-     - 0.636 to 0.675 ns
-     - 0.390 to 0.415 ns
+     - 0.633 to 0.656 ns
+     - 0.589 to 0.621 ns
+     - 0.631 to 0.654 ns
+     - 0.396 to 0.416 ns
    * - Comparator clock after its early phase (``clk_timing``)
      - 0.1 to 0.2 ns
-     - 0.184 to 0.186 ns
-     - 0.139 to 0.140 ns
-     - 0.171 to 0.174 ns
+     - 0.189 ns
+     - 0.141 to 0.142 ns
+     - 0.176 to 0.178 ns
      - 0.127 to 0.128 ns
    * - Comparator clock ahead of the driving phase's fall (``clk_timing``)
      - at least 0.2 ns
-     - 0.454 ns
-     - 0.448 ns
-     - 0.462 ns
-     - 0.263 ns
+     - 0.445 ns
+     - 0.446 ns
+     - 0.453 ns
+     - 0.269 ns
    * - Start-up, bias and loops ready (``startup``)
      - at most 2 µs
      - 0.649 µs
@@ -203,9 +201,9 @@ crossover. The stage-input gate's 785 Ω is inside its 1 kΩ budget.
 
 The clock figures are measured in the third clock period of the whole converter, 100 to 150 ns after the supply
 rises. That is inside the start-up of the bias lines, which takes about 0.75 µs at ss_cold, so the analog nodes
-that load the clock lines are not yet at their final levels. Between the second and the third period the figures
-moved by up to 25 ps at ff_cold (0.664 to 0.639 ns of non-overlap), so figures within a few tens of picoseconds of
-a limit deserve a run that measures a later period.
+that load the clock lines are not yet at their final levels. With the clock deck of commit a104dac the figures
+moved by up to 25 ps at ff_cold between the second and the third period (0.664 to 0.639 ns of non-overlap), so
+figures within a few tens of picoseconds of a limit deserve a run that measures a later period.
 
 Stage-1 threshold run
 ---------------------
@@ -214,7 +212,7 @@ Stage-1 threshold run
 the sample rate) through 100 Ω, at ss_cold and ff_cold. For each of 32 samples, taken from period 16 on once the
 bias lines have settled, ``stage1_threshold`` compares the input that the stage-1 comparators see as their latch
 clock rises with the input that stage 1 holds on Cs when PH1E falls. The difference adds to the comparators' own
-offset.
+offset. The figures below come from a run on the sources of commit 634d4b1.
 
 .. list-table::
    :header-rows: 1
@@ -225,11 +223,11 @@ offset.
      - Worst sample
    * - ss_cold
      - 6.24 mV
-     - 4.26 mV
+     - 4.24 mV
      - 21
    * - ff_cold
      - 9.24 mV
-     - 4.40 mV
+     - 4.41 mV
      - 15
 
 The plan allows 0.3 ns of skew between the sample and the comparators, 7 mV on this input. At ss_cold the worst
@@ -239,5 +237,5 @@ sine moves by at most 2.7 mV in that time, but near its peaks, where it barely m
 input 2 to 6 mV away from the held value, and 9.24 mV on sample 15, at +0.393 V. The input pins carry a disturbance
 just after the top-plate switches open, which the comparators latch on. What sets its size, and why that one sample
 is larger, has not been found yet, and the miss stays in ``signoff/pending``. The threshold budget that the skew is
-part of still holds: 4 sigma of offset (17.1 mV in CI), this 9.24 mV and the ladder's error together stay well
+part of still holds: 4 sigma of offset (17.2 mV in CI), this 9.24 mV and the ladder's error together stay well
 inside Vr/8 = 50 mV.

@@ -136,8 +136,8 @@ latch clock rose 0.192 ns after its early phase at ss_cold and the lead of the e
 ss_hot (``clk_timing``, ``signoff sim``). The latch resistor went from 1.1 µm to 1.0 µm and the short-channel
 early-phase delay got its third buffer back, which gave 0.117 to 0.186 ns and a lead of at most 0.75 ns at the
 four corners and the three crossings on the extracted loads, measured in the fourth period. Since the deck stops
-after three periods and measures the third, the lead reaches 0.808 ns at ss_hot (CI), just over the plan's
-0.8 ns, and the other windows moved by less than 10 ps.
+after three periods and measures the third, the lead reaches 0.810 ns at ss_hot (CI of commit 634d4b1), just over
+the plan's 0.8 ns, and the other windows moved by less than 10 ps.
 
 Whole converter stopped at 6 ns at ss_cold
 ------------------------------------------

@@ -46,7 +46,7 @@ the runs of ``doc/crossings.rst``, on the same netlists.
      - The clock windows are project rows, measured inside the whole converter (entry 12). ``stage1_threshold``
        runs the whole converter with a full-scale 9 MHz input and measures, for each stage-1 comparator, the
        input change between the MDAC's sample and the latch edge. At ss_cold the worst of 32 samples was
-       6.24 mV, inside the plan's 7 mV, and at ff_cold one sample reached 9.24 mV with an RMS of 4.40 mV
+       6.24 mV, inside the plan's 7 mV, and at ff_cold one sample reached 9.24 mV with an RMS of 4.41 mV
        (``make threshold``, ``doc/crossings.rst``). The ff_cold miss is listed in
        ``signoff/pending``; with 4 sigma of offset it stays well inside the Vr/8 threshold budget.
    * - 3
@@ -145,9 +145,9 @@ the runs of ``doc/crossings.rst``, on the same netlists.
        passives. The feedback delays of the non-overlap core gained two buffers. The project rows
        ``clock_nonoverlap_min``, ``clock_nonoverlap_max``, ``clock_latch_delay_min``, ``clock_latch_delay_max``
        and ``clock_latch_ahead`` hold the windows at the four corners.
-     - In CI the non-overlap was 0.639 to 1.420 ns, the comparator clock delay 0.116 to 0.186 ns and its margin
-       before the driving phase's fall at least 0.271 ns. The crossings gave 0.639 to 1.366 ns, 0.127 to
-       0.186 ns and at least 0.263 ns. The early phase's lead reached 0.808 ns at ss_hot in CI, 8 ps over the
+     - In CI the non-overlap was 0.634 to 1.442 ns, the comparator clock delay 0.117 to 0.190 ns and its margin
+       before the driving phase's fall at least 0.278 ns. The crossings gave 0.638 to 1.401 ns, 0.127 to
+       0.189 ns and at least 0.269 ns. The early phase's lead reached 0.810 ns at ss_hot in CI, 10 ps over the
        plan's 0.8 ns, which stays listed in ``signoff/pending``. The windows are measured in the third period,
        while the bias lines are still settling at the slow corners, and a run in a settled period is listed
        there too.
@@ -208,3 +208,12 @@ the runs of ``doc/crossings.rst``, on the same netlists.
      - minor
      - Each statement narrowed to what its run shows.
      - None: documents only.
+   * - 19
+     - ``booster_n``: the input pair's IN gate bar sat 0.215 µm above the Metal1 plates that short the mirror's
+       dummies, over a 1.6 µm run on which both are wider than 0.3 µm, against 0.22 µm in M1.e. The kit's KLayout
+       deck, which the sign-off's DRC runs, reports no such space between two wide lines.
+     - minor
+     - The pair's row sits 0.02 µm higher, 0.235 µm from the plates.
+     - A KLayout separation check of M1.e and Mn.e with shielding off, run once outside the repository on the
+       seven drawn leaves of commit 1e7dbaa, found no space under its limit on Metal1 to Metal5; the same check
+       had found only these two places before the move. CI of commit 634d4b1 passed DRC and LVS on every leaf.

@@ -29,13 +29,13 @@ power of each block and the area.
 ## Results
 
 Each row is held by `signoff run` in CI, and `doc/datasheet.md` gives them all with their margins. The figures are
-the worst of the last clean-clone `.ci/run` (commit 634d4b1), over the corners and seeds that the row names.
-"Extracted" means that every drawn leaf in the bench was simulated from its extracted layout (capacitance only) and
-every other leaf from its schematic; "schematic" means that the bench holds no drawn leaf; "model" means the
-real-number model, whose parameters come from extracted-leaf simulations of that corner and seed. The worst stage
-gain and DAC step are stage 1's, whose switched-capacitor network (`mdac1_sc`) is not drawn yet. The ramp fit error
-of `function_tt` and `function` is taken on 64 samples, each at the centre of a code, so an exact converter gives 0
-LSB; on samples spread evenly over the range, quantisation alone gives about 0.5 LSB.
+the worst of the clean-clone `.ci/run` of commit 634d4b1 over the corners and seeds that the row names. "Extracted"
+means that every drawn leaf in the bench was simulated from its extracted layout (capacitance only) and every other
+leaf from its schematic; "schematic" means that the bench holds no drawn leaf; "model" means the real-number model,
+whose parameters come from extracted-leaf simulations of that corner and seed. The worst stage gain and DAC step are
+stage 1's, whose switched-capacitor network (`mdac1_sc`) is not drawn yet. The ramp fit error of `function_tt` and
+`function` is taken on 64 samples, each at the centre of a code, so an exact converter gives 0 LSB; on samples
+spread evenly over the range, quantisation alone gives about 0.5 LSB.
 
 | Row | Limit | Worst in CI | At | From |
 | --- | --- | --- | --- | --- |
@@ -142,17 +142,17 @@ scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`.
     make flow        # the correction logic through the OpenROAD flow, as the flow bench runs it
     make pictures    # the pictures in doc/, the plots from a signoff run's results (RUNS=...); needs librsvg2-bin
 
-`make check` is the test command that CI runs (`.ci/run`). The last clean-clone run (commit 634d4b1) took 30.7
-minutes of wall time on 8 cores and 213.4 minutes of CPU time (the user time that `time` prints), against the 60
-minutes and 400 CPU-minutes that CI should stay within; the runs of commits 70b9837, c2a059b and 2df9c74 before it,
-with the ramp's step capped at 1 ns, took 29.8 and 210.2, 40.6 and 282.8, and 44.2 and 309.7. In the 634d4b1 run the
-four `adc_ramp` corners took 16.6 to 18.7 minutes each, and `agreement`, which signoff dispatches after every
-`model_lin` run, started 21.7 minutes into the checks and took 7.7 minutes with its four segments. In the 2df9c74
-run the corners took 23.5 to 26.5 minutes each, the 400 `model_lin` runs 8.7 s of characterisation each, and
-`agreement` started 31.5 minutes into the checks and took 11 minutes. The run of commit 5c1ccbe, with sixteen
-periods of start-up in every whole-converter ramp and `agreement` in one piece, took 105.8 and 530 minutes. Its
-whole-converter deck took about 29 s a simulated period against 19 s here on the same circuit, so the machine's
-speed alone can move these times by half.
+`make check` is the test command that CI runs (`.ci/run`). The clean-clone run of commit 634d4b1 took 30.7 minutes
+of wall time on 8 cores and 213.4 minutes of CPU time (the user time that `time` prints), against the 60 minutes and
+400 CPU-minutes that CI should stay within; the runs of commits 70b9837, c2a059b and 2df9c74 before it, with the
+ramp's step capped at 1 ns, took 29.8 and 210.2, 40.6 and 282.8, and 44.2 and 309.7. In the 634d4b1 run the four
+`adc_ramp` corners took 16.6 to 18.7 minutes each, and `agreement`, which signoff dispatches after every `model_lin`
+run, started 21.7 minutes into the checks and took 7.7 minutes with its four segments. In the 2df9c74 run the
+corners took 23.5 to 26.5 minutes each, the 400 `model_lin` runs 8.7 s of characterisation each, and `agreement`
+started 31.5 minutes into the checks and took 11 minutes. The run of commit 5c1ccbe, with sixteen periods of
+start-up in every whole-converter ramp and `agreement` in one piece, took 105.8 and 530 minutes. Its whole-converter
+deck took about 29 s a simulated period against 19 s here on the same circuit, so the machine's speed alone can move
+these times by half.
 
 There are three configurations. `kremono` holds every locked row, on the whole converter and its blocks, with the
 drawn leaves extracted. `kremono_mdac` and `kremono_comparator` hold the drawn last-stage MDAC and the drawn

@@ -99,7 +99,7 @@ CI lay within 30 mV of its ideal level.
 
 From `make power`: the whole converter at tt with a full-scale 9 MHz input, each block on its own supply node,
 averaged over eight periods once the bias lines have settled (extracted drawn leaves, the sources of commit
-5c1ccbe).
+634d4b1).
 
 | Block | Power |
 | --- | --- |
